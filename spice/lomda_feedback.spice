@@ -77,8 +77,8 @@ xrfn19 fn18 fn19 VSS rppd w=2e-6 l=7.47e-6 m=1 b=0
 xrfn20 fn19 SUMN VSS rppd w=2e-6 l=7.47e-6 m=1 b=0
 
 * Cf across Rf, cancels the pole of the input capacitance
-xcfp OUTN SUMP cap_cmim w=16e-6 l=16e-6 m=1
-xcfn OUTP SUMN cap_cmim w=16e-6 l=16e-6 m=1
+xcfp OUTN SUMP cap_cmim w=24e-6 l=24e-6 m=1
+xcfn OUTP SUMN cap_cmim w=24e-6 l=24e-6 m=1
 
 * summing nodes run to the core
 xwire_sump SUMP VSS cparasitic C=15f

@@ -16,10 +16,10 @@ C {ipin.sym} 0 -180 0 0 {name=p7 lab=VBP}
 C {iopin.sym} 0 -160 0 0 {name=p8 lab=LREF}
 
 T {output sense} 100 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=Rsensep w=0.5e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=Rsensep w=0.5e-6 l=380e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 0 {name=l1 lab=SENSEP}
 C {lab_pin.sym} 100 30 0 0 {name=l2 lab=cms}
-C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rsensen w=0.5e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=Rsensen w=0.5e-6 l=380e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 0 {name=l3 lab=SENSEN}
 C {lab_pin.sym} 200 30 0 0 {name=l4 lab=cms}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Cbypp model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -28,71 +28,84 @@ C {lab_pin.sym} 300 30 0 0 {name=l6 lab=SENSEP}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cbypn model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=cms}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=SENSEN}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Catten model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=cms}
-C {lab_pin.sym} 500 30 0 0 {name=l10 lab=VSS}
-T {100 kohm each keeps the differential load light} 100 50 0 0 0.2 0.2 {}
-T {Catten against the bypass capacitors halves the loop gain above 2 MHz, so the common-mode loop crosses below the LREF and fold poles. The pole-zero pair it makes sits near 1 MHz, where the loop gain is still 35 dB.} 100 70 0 0 0.2 0.2 {}
+T {200 kohm each keeps the differential load light. The bypass capacitors are twice the pair gates on cms, so the sense network adds little phase} 100 50 0 0 0.2 0.2 {}
 
-T {two pairs, 35 uA tails} 100 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=Mtaila l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 270 0 1 {name=l11 lab=taila}
-C {lab_pin.sym} 80 300 0 0 {name=l12 lab=VBN}
-C {lab_pin.sym} 120 330 0 1 {name=l13 lab=VSS}
-C {lab_pin.sym} 120 300 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msensea l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two degenerated pairs, 17.5 uA a device} 100 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msensea l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l15 lab=dump}
 C {lab_pin.sym} 80 200 0 0 {name=l16 lab=cms}
-C {lab_pin.sym} 120 230 0 1 {name=l17 lab=taila}
+C {lab_pin.sym} 120 230 0 1 {name=l17 lab=sa}
 C {lab_pin.sym} 120 200 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mrefa l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mrefa l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l19 lab=fold}
 C {lab_pin.sym} 280 200 0 0 {name=l20 lab=VCMO}
-C {lab_pin.sym} 320 230 0 1 {name=l21 lab=taila}
+C {lab_pin.sym} 320 230 0 1 {name=l21 lab=ra}
 C {lab_pin.sym} 320 200 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=Mtailb l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 270 0 1 {name=l23 lab=tailb}
-C {lab_pin.sym} 480 300 0 0 {name=l24 lab=VBN}
-C {lab_pin.sym} 520 330 0 1 {name=l25 lab=VSS}
-C {lab_pin.sym} 520 300 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=Msenseb l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 260 1 0 {name=Rdega w=2e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 170 260 0 0 {name=l55 lab=sa}
+C {lab_pin.sym} 230 260 0 1 {name=l56 lab=ra}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=Mtail_sa l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 290 0 1 {name=l11 lab=sa}
+C {lab_pin.sym} 80 320 0 0 {name=l12 lab=VBN}
+C {lab_pin.sym} 120 350 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 120 320 0 1 {name=l14 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 320 0 0 {name=Mtail_ra l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 290 0 1 {name=l57 lab=ra}
+C {lab_pin.sym} 280 320 0 0 {name=l58 lab=VBN}
+C {lab_pin.sym} 320 350 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 320 320 0 1 {name=l60 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=Msenseb l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l27 lab=dump}
 C {lab_pin.sym} 480 200 0 0 {name=l28 lab=cms}
-C {lab_pin.sym} 520 230 0 1 {name=l29 lab=tailb}
+C {lab_pin.sym} 520 230 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 520 200 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mrefb l=2u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mrefb l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l31 lab=fold}
 C {lab_pin.sym} 680 200 0 0 {name=l32 lab=VCMO}
-C {lab_pin.sym} 720 230 0 1 {name=l33 lab=tailb}
+C {lab_pin.sym} 720 230 0 1 {name=l33 lab=rb}
 C {lab_pin.sym} 720 200 0 1 {name=l34 lab=VSS}
-T {Long L keeps Vth near 0.2 V. W/L 24 gives the tails room at ss, -40 C with 0.54 V inputs} 100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 260 1 0 {name=Rdegb w=2e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 570 260 0 0 {name=l61 lab=sb}
+C {lab_pin.sym} 630 260 0 1 {name=l62 lab=rb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=Mtail_sb l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 290 0 1 {name=l23 lab=sb}
+C {lab_pin.sym} 480 320 0 0 {name=l24 lab=VBN}
+C {lab_pin.sym} 520 350 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 520 320 0 1 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=Mtail_rb l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 290 0 1 {name=l63 lab=rb}
+C {lab_pin.sym} 680 320 0 0 {name=l64 lab=VBN}
+C {lab_pin.sym} 720 350 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 720 320 0 1 {name=l66 lab=VSS}
+T {The 5.2 kohm degeneration halves the pairs' transconductance, so the common-mode loop crosses near 10 MHz, below the LREF and fold poles, with no pole-zero pair of its own. Any more and the output common mode drifts by over 15 mV across supply and process} 100 380 0 0 0.2 0.2 {}
+T {L = 1 um keeps the pair gates on cms small. W/L 36 leaves the split tails 60 mV above Vdsat at ss, -40 C with 0.54 V inputs} 100 420 0 0 0.2 0.2 {}
 
 T {fold mirror, 1 to 2} 900 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mdump l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mdump l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l36 lab=dump}
 C {lab_pin.sym} 920 30 0 1 {name=l37 lab=dump}
 C {lab_pin.sym} 920 0 0 1 {name=l38 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mfold l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mfold l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1080 0 0 0 {name=l40 lab=fold}
 C {lab_pin.sym} 1120 30 0 1 {name=l41 lab=fold}
 C {lab_pin.sym} 1120 0 0 1 {name=l42 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=Mfold_out l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=Mfold_out l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l44 lab=fold}
 C {lab_pin.sym} 1320 30 0 1 {name=l45 lab=LREF}
 C {lab_pin.sym} 1320 0 0 1 {name=l46 lab=VDD}
-T {The pair drains sit near VDD - 0.55 V, far from any first-stage node} 900 50 0 0 0.2 0.2 {}
+T {The pair drains sit near VDD - 0.55 V, far from any first-stage node. The dump diode matches the fold diode, so both sides of each pair see the same drain voltage} 900 50 0 0 0.2 0.2 {}
 T {short L for a fold pole above 300 MHz} 1100 70 0 0 0.2 0.2 {}
 
-T {fixed share, 20 of 90 uA} 1500 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfixed l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed share, 15 of 90 uA} 1500 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfixed l=1u w=13.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 1520 30 0 1 {name=l49 lab=LREF}
 C {lab_pin.sym} 1520 0 0 1 {name=l50 lab=VDD}
-T {With both outputs at VDD the fold current stops and each load keeps 10 uA. That is below what the starved input pair still gives, so the loop pulls out.} 1500 50 0 0 0.2 0.2 {}
+T {With both outputs at VDD the fold current stops and each load keeps 7.5 uA. That is below what the starved input pair still gives, so the loop pulls out. Three fingers centre the output common mode between ss, 1.08 V and ff, 1.32 V} 1500 50 0 0 0.2 0.2 {}
 
 T {wire loads} 1500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}

@@ -13,30 +13,30 @@ C {opin.sym} 0 -220 0 0 {name=p5 lab=OUTP}
 C {opin.sym} 0 -200 0 0 {name=p6 lab=OUTN}
 C {ipin.sym} 0 -180 0 0 {name=p7 lab=VBP}
 
-T {current sources, 400 uA} 300 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Msrcp l=1u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {current sources, 600 uA} 300 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -100 0 0 {name=Msrcp l=1u w=540u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 280 -100 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 320 -70 0 1 {name=l3 lab=OUTP}
 C {lab_pin.sym} 320 -100 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=Msrcn l=1u w=240u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -100 0 0 {name=Msrcn l=1u w=540u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 680 -100 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 720 -70 0 1 {name=l7 lab=OUTN}
 C {lab_pin.sym} 720 -100 0 1 {name=l8 lab=VDD}
 
 T {drivers} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mdrvp l=1.2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mdrvp l=1.2u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l9 lab=OUTP}
 C {lab_pin.sym} 280 100 0 0 {name=l10 lab=D1P}
 C {lab_pin.sym} 320 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrvn l=1.2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrvn l=1.2u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} 680 100 0 0 {name=l14 lab=D1N}
 C {lab_pin.sym} 720 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 100 0 1 {name=l16 lab=VSS}
-T {L sets Vgs, so D1P and D1N sit between 0.44 V (ff, -40 C) and 0.55 V (ss) and the cascode loads keep their headroom} 300 150 0 0 0.2 0.2 {}
+T {W/L 50 sets Vgs, so D1P and D1N sit between 0.43 V (ff) and 0.53 V (ss) and the cascode loads keep their headroom. A wider driver lowers its Vdsat at the 0.29 V output peak and the THD at ss, 85 C, but takes the load cascodes out of saturation at ff, 85 C} 300 150 0 0 0.2 0.2 {}
 
 T {Miller compensation} 400 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rzp w=2e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
