@@ -7,6 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lomda import netlist  # noqa: E402
+
 ROOT = Path.cwd()
 STEPS = 8
 SPAN_MV = 12.0
@@ -17,28 +21,36 @@ LEVELS = ["lomda_ip", "lomda_analog", "lomda_ota", "lomda_feedback", "lomda_wind
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
-def pair_devices(netlist):
-    """Inner PSP devices of the input pair, found by their gate nets in lomda_input."""
-    text = netlist.read_text()
-    body = re.search(r"(?ims)^\.subckt\s+lomda_input\s.*?^\.ends", text)
-    if not body:
-        raise RuntimeError(f"no lomda_input in {netlist}")
-    found = {}
-    for line in body[0].splitlines():
-        words = line.split()
-        if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() == "sg13_lv_pmos" and words[2].upper() in ("INP", "INN"):
-            found[words[2].upper()] = f"n.xdut.xanalog.xota.xinput.{words[0].lower()}.nsg13_lv_pmos"
-    if set(found) != {"INP", "INN"}:
-        raise RuntimeError(f"lomda_input in {netlist} has no PMOS pair on INP and INN")
-    return found
+def input_devices(text):
+    """Inner PSP devices on the INP gate, one or several (a common-centroid pair is split)."""
+    found = netlist.devices(text, "lomda_ota")
+    sides = {net: [device for device in found if device.model == "sg13_lv_pmos" and device.gate == net]
+             for net in ("inp", "inn")}
+    if not sides["inp"] or len(sides["inp"]) != len(sides["inn"]):
+        raise RuntimeError(f"lomda_ota has {len(sides['inp'])} PMOS devices on INP and "
+                           f"{len(sides['inn'])} on INN")
+    return [device.probe("xdut.xanalog.xota") for device in sides["inp"]]
 
 
-def deck(folder, device, offset_mv):
+def load_part():
+    """The INP devices and the hand-written levels that the netlist under test lacks."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    levels = netlist.missing_levels(text, [ROOT / "spice" / f"{name}.spice" for name in LEVELS])
+    return input_devices("\n".join([text, *levels])), levels
+
+
+# TEST is high from the start, so the screen begins 128 clocks after reset
+SUPPLY = "vdd vdd 0 {vdd}"
+RESET = "vrst rst_s 0 pwl(0 0 200n 0 201n {vdd})"
+MEASURES = (f"meas tran offset_v find v(outp) at={NORMAL}", f"meas tran offset_n find v(outn) at={NORMAL}")
+
+
+def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=STOP, measures=MEASURES):
     vdd = os.environ["SIGNOFF_VDD"]
     # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
-    levels = "\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in LEVELS)
-    levels = levels.replace("$ROOT/build/rtl/lomda_sequencer_cosim.vvp", "./cosim.vvp")
-    text = f"""* screen step, {offset_mv:.4f} mV on {device}
+    levels = "\n".join(levels).replace("$ROOT/build/rtl/lomda_sequencer_cosim.vvp", "./cosim.vvp")
+    shifts = "\n".join(f"alter @{device}[delvto]={offset_mv / 1000:.7f}" for device in devices)
+    text = f"""* screen step, {offset_mv:.4f} mV on the {len(devices)} devices of INP
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}
 .include {STDCELLS}
@@ -46,7 +58,7 @@ def deck(folder, device, offset_mv):
 .param vdd={vdd}
 
 * supply, references and 1 kohm sources at the common mode
-vdd vdd 0 {{vdd}}
+{supply}
 rvcmo vcmo_s vcmo 100
 vcmo vcmo_s 0 {{vdd/2}}
 rvcmi vcmi_s vcmi 100
@@ -56,11 +68,10 @@ vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 
-* clock and reset with 1 ns edges; TEST is high from the start, so the screen begins
-* 128 clocks after reset
+* clock and reset with 1 ns edges
 vclk clk_s 0 pulse(0 {{vdd}} 24n 1n 1n 24n 50n)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 200n 0 201n {{vdd}})
+{reset}
 rrst rst_s rst_n 100
 vtest test_s 0 {{vdd}}
 rtest test_s test 100
@@ -73,12 +84,11 @@ cdone done 0 50f
 
 .save v(pass) v(done) v(outp) v(outn)
 .control
-alter @{device}[delvto]={offset_mv / 1000:.7f}
-tran 1n {STOP}
-meas tran offset_v find v(outp) at={NORMAL}
-meas tran offset_n find v(outn) at={NORMAL}
-meas tran pass_v find v(pass) at={STOP - 20e-9}
-meas tran done_v find v(done) at={STOP - 20e-9}
+{shifts}
+tran 1n {stop}
+{chr(10).join(measures)}
+meas tran pass_v find v(pass) at={stop - 20e-9}
+meas tran done_v find v(done) at={stop - 20e-9}
 .endc
 .end
 """
@@ -87,15 +97,15 @@ meas tran done_v find v(done) at={STOP - 20e-9}
     return path
 
 
-def passes(folder, device, offset_mv):
+def passes(folder, part, offset_mv):
     # Each step is a whole screen sequence in a fresh ngspice process, because Icarus runs only
-    # once in an ngspice process. The offset is a threshold shift (delvto) of one input device,
-    # which equals a source in series with its gate.
+    # once in an ngspice process. The offset is one threshold shift (delvto) on every device of
+    # INP, which equals a source in series with that gate.
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "cosim.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/rtl/lomda_sequencer_cosim.vvp")
-    path = deck(folder, device, offset_mv)
+    path = deck(folder, *part, offset_mv)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "screen.log").write_text(done.stdout + done.stderr)
     names = ("pass_v", "done_v", "offset_v", "offset_n")
@@ -109,7 +119,7 @@ def passes(folder, device, offset_mv):
     return float(values["pass_v"]) > 0.8 * vdd, total_mv
 
 
-def trip(base, device, sign):
+def trip(base, part, sign):
     """Bisect the injected offset between a passing and a failing part.
 
     The trip is the part's whole input offset at the boundary, its own offset (read in normal
@@ -119,7 +129,7 @@ def trip(base, device, sign):
     polarity = 1 if sign == "plus" else -1
     for step in range(STEPS):
         middle = (low + high) / 2
-        passed, total = passes(base / f"{sign}{step}", device, polarity * middle)
+        passed, total = passes(base / f"{sign}{step}", part, polarity * middle)
         injected.append(polarity * middle)
         totals.append(total)
         if passed:
@@ -142,9 +152,9 @@ def own_offset(injected, totals):
 
 def main():
     base = Path(os.environ["SIGNOFF_DIR"])
-    device = pair_devices(Path(os.environ["SIGNOFF_NETLIST"]))["INP"]
+    part = load_part()
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        trips = list(pool.map(lambda sign: trip(base, device, sign), ("plus", "minus")))
+        trips = list(pool.map(lambda sign: trip(base, part, sign), ("plus", "minus")))
     for sign, (value, own) in zip(("plus", "minus"), trips):
         print(f"own_offset_{sign}_mv = {own:.4f}")
         print(f"trip_{sign}_mv = {value:.4f}")
@@ -154,6 +164,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
         print(f"screen: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,9 +6,12 @@ Lomda startup: 1 us and 10 us supply ramps, and a start with both outputs at VDD
 
 * Three copies run side by side in one transient, each with its own supply.
 * Copy 3 starts at full supply with both outputs held at VDD by the initial condition.
+* Copy 0 sits at full supply too; its operating point is the DC start that the
+* others are judged against.
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
 vdd2 vdd2 0 pwl(0 0 10u {vdd})
 vdd3 vdd3 0 {vdd}
+vdd0 vdd0 0 {vdd}
 vcmi vcmi_s 0 0.2
 rvcmi vcmi_s vcmi 100
 vin in_s 0 0.2
@@ -51,13 +54,28 @@ rsn3 in_s inn3 1k
 x3 vdd3 0 inp3 inn3 outp3 outn3 vcmo3 vcmi iref3 ten3 tenb3 clk3 hi3 lo3 lomda_analog
 cloadp3 outp3 0 2p
 cloadn3 outn3 0 2p
+* copy 0
+rcmo0a vdd0 vcmo0 20k
+rcmo0b vcmo0 0 20k
+iref0 vdd0 iref0 10u
+xten0 ten0 0 vdd0 0 sg13g2_buf_2
+xtenb0 tenb0 0 vdd0 0 sg13g2_inv_2
+xclk0 clk0 0 vdd0 0 sg13g2_buf_2
+rsp0 in_s inp0 1k
+rsn0 in_s inn0 1k
+x0 vdd0 0 inp0 inn0 outp0 outn0 vcmo0 vcmi iref0 ten0 tenb0 clk0 hi0 lo0 lomda_analog
+cloadp0 outp0 0 2p
+cloadn0 outn0 0 2p
+
 .ic v(outp3)={vdd} v(outn3)={vdd} v(vcmo3)={vdd/2} v(tenb3)={vdd}
 
-.save v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3)
+.save v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp0) v(outn0) v(vcmo0)
 .control
-tran 2n 20u 0 10n uic
+op
 set wr_singlescale
 set wr_vecnames
+wrdata startup_op.txt v(vcmo0) v(outp0) v(outn0)
+tran 2n 20u 0 10n uic
 wrdata startup.txt v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3)
 .endc
 .end

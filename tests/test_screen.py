@@ -46,18 +46,46 @@ def test_one_injected_value_fails():
         screen.own_offset([4.5, 4.5], [1.0, 1.0])
 
 
-def test_pair_devices_found_by_gate_net(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lomda_input VDD VSS INP INN D1P D1N VBP VCN LREF\n"
-                       "XMinp D1P INP tail VDD sg13_lv_pmos w=120u l=1u ng=10 m=1\n"
-                       "XMinn D1N INN tail VDD sg13_lv_pmos w=120u l=1u ng=10 m=1\n.ends\n")
-    found = screen.pair_devices(netlist)
-    assert found["INP"] == "n.xdut.xanalog.xota.xinput.xminp.nsg13_lv_pmos"
-    assert found["INN"] == "n.xdut.xanalog.xota.xinput.xminn.nsg13_lv_pmos"
+SCHEMATIC = """.subckt lomda_input VDD VSS INP INN D1P D1N VBP VCN LREF
+XMinp D1P INP tail VDD sg13_lv_pmos w=180u l=1.5u ng=10 m=1
+XMinn D1N INN tail VDD sg13_lv_pmos w=180u l=1.5u ng=10 m=1
+.ends
+.subckt lomda_ota VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCMO IREF TAIL_HI TAIL_LO TH_HI TH_LO
+xinput VDD VSS INP INN D1P D1N VBP VCN LREF lomda_input
+.ends
+"""
+
+# extracted: each side split in four for the common centroid, plus a shorted dummy
+EXTRACTED = """.subckt lomda_ota VDD VSS INP INN OUTP OUTN SENSEP SENSEN VCMO IREF TAIL_HI TAIL_LO TH_HI TH_LO
+X0 D1P INP xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X1 D1N INN xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X2 D1N INN xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X3 D1P INP xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X4 VDD VDD VDD VDD sg13_lv_pmos w=18u l=1.5u
+X5 D1P INP xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X6 D1N INN xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X7 D1N INN xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+X8 D1P INP xinput_tail VDD sg13_lv_pmos w=18u l=1.5u
+.ends
+"""
 
 
-def test_missing_pair_fails(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt lomda_input VDD VSS INP INN D1P D1N VBP VCN LREF\n.ends\n")
+def test_input_devices_found_by_gate_net_in_the_schematic():
+    assert screen.input_devices(SCHEMATIC) == ["n.xdut.xanalog.xota.xinput.xminp.nsg13_lv_pmos"]
+
+
+def test_every_split_device_of_the_extracted_pair_is_found():
+    found = screen.input_devices(EXTRACTED)
+    assert found == [f"n.xdut.xanalog.xota.x{index}.nsg13_lv_pmos" for index in (0, 3, 5, 8)]
+
+
+def test_unequal_sides_fail():
+    with pytest.raises(RuntimeError, match="4 PMOS devices on INP and 3"):
+        screen.input_devices(EXTRACTED.replace("X7 D1N INN", "X7 D1N VDD"))
+
+
+def test_missing_pair_fails():
     with pytest.raises(RuntimeError):
-        screen.pair_devices(netlist)
+        screen.input_devices(SCHEMATIC.replace("XMinp D1P INP", "XMinp D1P VDD"))
+    with pytest.raises(ValueError):
+        screen.input_devices(SCHEMATIC.replace(".subckt lomda_ota", ".subckt other"))
