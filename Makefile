@@ -41,7 +41,7 @@ build/lomda_ota.spice: $(OTA_LEAVES:%=build/xschem/%.spice) spice/lomda_ota.spic
 # Magic layout of the core, one script a leaf and one that places and wires them
 layout: build/layout/lomda_ota.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout $(XSCHEM_HOME)
 	HOME=$(abspath $(XSCHEM_HOME)) $(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@

@@ -2,120 +2,7 @@
 
 set cell lomda_cmfb
 set out build/layout
-
-# drawing helpers (um in, 5 nm internal units)
-proc um {value} { expr {round($value * 200)} }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via between metal n and n + 1, with 0.3 um pads (0.4 um above metal2 for the area rule)
-proc via {n x y} {
-    set lower [lindex {- metal1 metal2 metal3 metal4} $n]
-    set upper [lindex {- metal2 metal3 metal4 metal5} $n]
-    square $lower $x $y [expr {$n == 1 ? 0.15 : 0.2}]
-    square $upper $x $y [expr {$n == 1 ? 0.15 : 0.2}]
-    square [lindex {- via1 via2 via3 via4} $n] $x $y 0.1
-}
-
-proc via1 {x y} { via 1 $x $y }
-
-# via stack from metal1 up to metal5
-proc stack {x y} {
-    foreach n {1 2 3 4} { via $n $x $y }
-}
-
-# M2 riser from (x, y1) to (x, y2) with a via1 at each end
-proc riser {x y1 y2} {
-    via1 $x $y1
-    via1 $x $y2
-    rect metal2 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
-}
-
-# One diffusion strip of fingers. Returns the contact column centres and
-# the left edges of the gates.
-proc strip {type x y w l ncols} {
-    lassign [dict get {n {ndiff ndiffc nmos} p {pdiff pdiffc pmos}} $type] diff cont gate
-    set width [expr {0.68 + ($ncols - 2) * 0.38 + ($ncols - 1) * $l}]
-    rect $diff $x $y [expr {$x + $width}] [expr {$y + $w}]
-    set columns {}
-    set gates {}
-    set left $x
-    for {set i 0} {$i < $ncols} {incr i} {
-        set cx [expr {$i == 0 ? $x + 0.15 : $left + 0.19}]
-        rect metal1 [expr {$cx - 0.15}] [expr {$y + 0.07}] [expr {$cx + 0.15}] [expr {$y + $w - 0.07}]
-        rect $cont [expr {$cx - 0.08}] [expr {$y + 0.07}] [expr {$cx + 0.08}] [expr {$y + $w - 0.07}]
-        lappend columns $cx
-        if {$i < $ncols - 1} {
-            set gl [expr {$i == 0 ? $x + 0.34 : $left + 0.38}]
-            rect $gate $gl $y [expr {$gl + $l}] [expr {$y + $w}]
-            rect poly $gl [expr {$y - 0.18}] [expr {$gl + $l}] [expr {$y + $w + 0.18}]
-            lappend gates $gl
-            set left [expr {$gl + $l}]
-        }
-    }
-    return [list $columns $gates]
-}
-
-# poly contact on a gate, above (dir 1) or below (dir -1) the diffusion edge
-proc gate_contact {gl l edge dir} {
-    rect poly $gl $edge [expr {$gl + $l}] [expr {$edge + $dir * 0.37}]
-    rect polycont [expr {$gl + 0.11}] [expr {$edge + $dir * 0.14}] \
-        [expr {$gl + $l - 0.11}] [expr {$edge + $dir * 0.30}]
-    rect metal1 [expr {$gl + 0.06}] [expr {$edge + $dir * 0.12}] \
-        [expr {$gl + $l - 0.06}] [expr {$edge + $dir * 0.42}]
-}
-
-# via1 strip and M2 on a contact column, from the diffusion to y2
-proc drain_up {cx y w y2} {
-    rect via1 [expr {$cx - 0.1}] [expr {$y + 0.12}] [expr {$cx + 0.1}] [expr {$y + $w - 0.12}]
-    set y1 [expr {$y2 > $y ? $y + 0.07 : $y + $w - 0.07}]
-    rect metal2 [expr {$cx - 0.15}] $y1 [expr {$cx + 0.15}] $y2
-    via1 $cx $y2
-}
-
-# substrate or well tie, 1 um tall, under a metal1 strip
-proc tie {type x1 x2 yc} {
-    lassign [dict get {p {psubdiff psubdiffcont} n {nsubdiff nsubdiffcont}} $type] diff cont
-    rect $diff $x1 [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
-    rect $cont [expr {$x1 + 0.07}] [expr {$yc - 0.43}] [expr {$x2 - 0.07}] [expr {$yc + 0.43}]
-    rect metal1 $x1 [expr {$yc - 0.6}] $x2 [expr {$yc + 0.6}]
-}
-
-# supply strap, metal3 over x1..x3 and metal1, metal2 with via rows over x1..x2
-proc strap {x1 x2 x3 y1 y2} {
-    rect metal3 $x1 $y1 $x3 $y2
-    foreach layer {metal1 metal2} { rect $layer $x1 $y1 $x2 $y2 }
-    set yc [expr {($y1 + $y2) / 2}]
-    foreach via {via1 via2} {
-        rect $via [expr {$x1 + 0.3}] [expr {$yc - 0.3}] [expr {$x2 - 0.3}] [expr {$yc + 0.3}]
-    }
-}
-
-# metal3 port pad on a cell edge, fed from metal1 or metal2 at (x, y)
-proc edge_port {name x y side} {
-    via 1 $x $y
-    via 2 $x $y
-    set x2 [expr {$side eq "w" ? $x - 0.6 : $x + 0.6}]
-    rect metal3 [expr {$x2 + ($side eq "w" ? 1 : -1)}] [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    label $name $side metal3
-    port make
-}
-
-proc supply_port {name x1 y1 x2 y2 use} {
-    rect metal3 $x1 $y1 $x2 $y2
-    label $name c metal3
-    port make
-    port use $use
-    port class bidirectional
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # kit generator cell, flattened into the layout with its lower left corner at (x, y)
 proc place {device name x y params {turn 0}} {
@@ -125,27 +12,6 @@ proc place {device name x y params {turn 0}} {
     if {$turn} { rotate 90 }
     flatten -doinplace $name
     select clear
-}
-
-# Magic writes rppd without EXTBlock (111/0), and both the DRC deck and the GDS reader
-# of the extraction need it, so it is added 0.18 um round the resistor poly as in the PCell.
-proc add_extblock {gds top} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python -c {
-import sys
-import klayout.db as db
-path, name = sys.argv[1:]
-layout = db.Layout()
-layout.read(path)
-top = layout.cell(name)
-um = lambda value: int(round(value / layout.dbu))
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0)))
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-block = (poly + body).merged().interacting(body).sized(um(0.18))
-block = block.sized(um(0.155)).sized(-um(0.155))
-top.shapes(layout.layer(111, 0)).insert(block)
-layout.write(path)
-} $gds $top
 }
 
 # One finger row of diffusion strips, each a list of column nets and a list of gate nets.
@@ -192,12 +58,7 @@ proc columns_of {row net} {
 
 proc build {} {
     global cell out
-    file mkdir $out
-    drc off
-    snap internal
-    units internal
-    load $cell -silent
-    box values 0 0 0 0
+    open_cell $cell $out
 
     # rows
     set tail_y 3.5
@@ -297,11 +158,7 @@ proc build {} {
 
     # tracks
     dict lappend reach LREF 0.6
-    dict for {net xs} $reach {
-        set y [dict get $track_y $net]
-        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
-    }
+    tracks $reach $track_y
 
     # Rsensep and Rsensen as 16 segments each, interleaved PNNP so that both share a centroid.
     # Series links alternate between the ends. A link that jumps over the other resistor is on
@@ -374,17 +231,17 @@ proc build {} {
         [expr {$bridge_x + 2.5}] [expr {$bridge_y + 0.82}]
     square metal5 $bridge_x $bridge_y 0.5
     square via5 $bridge_x $bridge_y 0.31
-    stack $bridge_x $bridge_y
+    foreach n {1 2 3 4} { via $n $bridge_x $bridge_y }
     rect metal1 [expr {$bridge_x - 0.15}] $cms_y [expr {$bridge_x + 0.15}] $bridge_y
 
     # supply straps and the substrate tie
-    strap 0 $width $width 0 3.0
+    strap 0 $width 0 3.0
     tie p 0.3 [expr {$width - 0.3}] 1.5
-    strap 0 [expr {$res_x - 1.2}] $width 30.5 $top
+    strap 0 [expr {$res_x - 1.2}] 30.5 $top $width
 
     # ports
-    supply_port VDD 0 30.5 $width $top power
-    supply_port VSS 0 0 $width 3.0 ground
+    pin VDD metal3 0 30.5 $width $top power bidirectional
+    pin VSS metal3 0 0 $width 3.0 ground bidirectional
     via1 $sensep_x 8.0
     rect metal1 $sensep_x 7.85 [expr {$width - 0.6}] 8.15
     edge_port SENSEP [expr {$width - 0.6}] 8.0 e
@@ -395,17 +252,8 @@ proc build {} {
     edge_port VBP 0.6 $pgate_y w
     edge_port LREF 0.6 [dict get $track_y LREF] w
 
-    # saved from inside the folder, since Magic names the cell after the path it is saved to
-    set here [pwd]
-    cd $out
-    save $cell
-    gds write $cell
-    cd $here
+    write_layout $cell $out
     add_extblock $out/$cell.gds $cell
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    exit 1
-}
-quit -noprompt
+run_build

@@ -2,33 +2,12 @@
 
 set cell lomda_input
 set out build/layout
+source [file join [file dirname [info script]] common.tcl]
 
-# The cell is drawn about its vertical axis, and rect shifts x by half the
+# The cell is drawn about its vertical axis, and shift moves x by half the
 # width so that the lower left corner of the cell is at the origin.
 set half 52.4
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-# Magic only warns about a layer name that it does not know, so rect checks
-# each name once and stops the build.
-proc rect {layer x1 y1 x2 y2} {
-    if {![info exists ::known($layer)]} {
-        if {[tech layers $layer] eq ""} {error "unknown layer $layer"}
-        set ::known($layer) 1
-    }
-    set h $::half
-    box values [um [expr {min($x1, $x2) + $h}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2) + $h}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+set shift $half
 
 # One diffusion of n gates with a contact and Metal1 strip between every two,
 # over the whole width or over the span that cover gives for each strip.
@@ -106,8 +85,8 @@ proc trunk {net x w {y1 ""} {y2 ""}} {
     rect m3 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
 }
 
-# Via stack from metal bottom up to metal top, n by n cuts, with pads between
-proc stack {x y bottom top {n 1}} {
+# Via column at x y from metal bottom up to metal top, n by n cuts, with pads between
+proc via_column {x y bottom top {n 1}} {
     set s [expr {$n == 1 ? 0.1 : 0.305}]
     set px [expr {$n == 1 ? 0.3 : 0.355}]
     set py [expr {$s + 0.05}]
@@ -134,7 +113,7 @@ proc ring {kind x1 y1 x2 y2 t bottom} {
 
 proc build {} {
     global cell out half
-    file delete $out/$cell.gds $out/$cell.mag
+    open_cell $cell $out
     set vcn_bars {}
 
     # load mirror row: lref (R) twice the width of each load (P, N), two dummies at each end
@@ -261,9 +240,9 @@ proc build {} {
     rect m2 -0.5 [expr {$lower_bar - 0.15}] -0.2 [expr {$upper_bar + 0.15}]
     rect m2 -0.5 [expr {$lower_bar - 0.15}] 9.4 [expr {$lower_bar + 0.15}]
     rect m2 0.3 [expr {$upper_bar - 0.15}] $half [expr {$upper_bar + 0.15}]
-    foreach x {-8.0 -5.0 -2.0} {stack $x $upper_bar 1 2}
-    foreach x {2.0 5.0 8.0} {stack $x $lower_bar 1 2}
-    foreach x {3.0 6.0 9.0} {stack $x $upper_bar 1 2}
+    foreach x {-8.0 -5.0 -2.0} {via_column $x $upper_bar 1 2}
+    foreach x {2.0 5.0 8.0} {via_column $x $lower_bar 1 2}
+    foreach x {3.0 6.0 9.0} {via_column $x $upper_bar 1 2}
 
     # tail: 18 fingers with two dummies at each end, sources up to the ring
     set y0 [expr {$base + 41.43}]
@@ -281,7 +260,7 @@ proc build {} {
     gatebar -12.23 12.23 $tail_bar
     bus $strips $nets tail [expr {$y0 + 1.25}] [expr {$y0 + 3.25}]
     rect m2 -$half [expr {$tail_bar - 0.15}] -4.8 [expr {$tail_bar + 0.15}]
-    foreach x {-11.0 -8.0 -5.0} {stack $x $tail_bar 1 2}
+    foreach x {-11.0 -8.0 -5.0} {via_column $x $tail_bar 1 2}
 
     # trunks
     foreach side {-1 1} d1 {D1P D1N} mid {loadp_mid loadn_mid} {
@@ -289,22 +268,22 @@ proc build {} {
         trunk $mid [expr {$side * 8.0}] 0.8
         trunk lref_mid [expr {$side * 20.0}] 0.8
         trunk LREF [expr {$side * 28.0}] 0.8 [expr {$mirror_bar - 0.15}]
-        stack [expr {$side * 28.0}] $mirror_bar 1 3
+        via_column [expr {$side * 28.0}] $mirror_bar 1 3
         set x [expr {$side * 40.0}]
         rect m3 [expr {$x - 0.4}] [expr {[lindex $vcn_bars 0] - 0.15}] [expr {$x + 0.4}] [expr {[lindex $vcn_bars end] + 0.15}]
-        foreach y $vcn_bars {stack $x $y 1 3}
+        foreach y $vcn_bars {via_column $x $y 1 3}
     }
     trunk tail 0.0 0.8
 
     # supply straps
     set top [expr {$base + 48.6}]
     foreach x {6 14 24 34 44} {
-        stack $x 1.5 1 4 2
-        stack -$x 1.5 1 4 2
+        via_column $x 1.5 1 4 2
+        via_column -$x 1.5 1 4 2
     }
     foreach x {0 4 8 12 15.3} {
-        stack $x [expr {$base + 46.8}] 1 4 2
-        if {$x != 0} {stack -$x [expr {$base + 46.8}] 1 4 2}
+        via_column $x [expr {$base + 46.8}] 1 4 2
+        if {$x != 0} {via_column -$x [expr {$base + 46.8}] 1 4 2}
     }
 
     # ports, in the order of the schematic
@@ -312,37 +291,24 @@ proc build {} {
     pin VDD m4 -$half [expr {$top - 3.2}] $half $top
     pin VSS m4 -$half 0.5 $half 3.7
     pin INP m3 -$half [expr {$upper_bar - 0.5}] -$edge [expr {$upper_bar + 0.5}]
-    stack [expr {-$edge - 0.5}] $upper_bar 2 3
+    via_column [expr {-$edge - 0.5}] $upper_bar 2 3
     pin INN m3 $edge [expr {$upper_bar - 0.5}] $half [expr {$upper_bar + 0.5}]
-    stack [expr {$edge + 0.5}] $upper_bar 2 3
+    via_column [expr {$edge + 0.5}] $upper_bar 2 3
     pin D1P m3 -3.5 0.0 -2.5 1.0
     pin D1N m3 2.5 0.0 3.5 1.0
     pin VBP m3 -$half [expr {$tail_bar - 0.5}] -$edge [expr {$tail_bar + 0.5}]
-    stack [expr {-$edge - 0.5}] $tail_bar 2 3
+    via_column [expr {-$edge - 0.5}] $tail_bar 2 3
     set vcn [lindex $vcn_bars 2]
     rect m2 -$half [expr {$vcn - 0.15}] -40.0 [expr {$vcn + 0.15}]
     pin VCN m3 -$half [expr {$vcn - 0.5}] -$edge [expr {$vcn + 0.5}]
-    stack [expr {-$edge - 0.5}] $vcn 2 3
+    via_column [expr {-$edge - 0.5}] $vcn 2 3
     rect m1 44.9 [expr {$mirror_bar - 0.15}] 50.3 [expr {$mirror_bar + 0.15}]
-    stack 50.1 $mirror_bar 1 2
+    via_column 50.1 $mirror_bar 1 2
     rect m2 49.9 [expr {$mirror_bar - 0.15}] $half [expr {$mirror_bar + 0.15}]
     pin LREF m3 $edge [expr {$mirror_bar - 0.5}] $half [expr {$mirror_bar + 0.5}]
-    stack [expr {$edge + 0.5}] $mirror_bar 2 3
+    via_column [expr {$edge + 0.5}] $mirror_bar 2 3
 
-    # The GDS is written first, because save renames the cell after its path.
-    file mkdir $out
-    gds write $out/$cell.gds
-    save $out/$cell.mag
-    foreach file [list $out/$cell.gds $out/$cell.mag] {
-        if {![file exists $file]} {error "$file was not written"}
-    }
+    write_layout $cell $out
 }
 
-drc off
-snap internal
-cellname rename (UNNAMED) $cell
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    exit 1
-}
-quit -noprompt
+run_build

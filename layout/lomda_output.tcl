@@ -2,54 +2,20 @@
 
 set cell lomda_output
 set build [file normalize build/layout]
+source [file join [file dirname [info script]] common.tcl]
 
 # The right half is the left half mirrored about x = centre.
 set width 103.0
 set centre [expr {$width / 2}]
+set mirror_axis $centre
 set height 57.4
-set mirror 0
 
-# Rz centre, and the half size of its poly
+# Rz centre
 set resistor_at {35.8 34.0}
-set resistor_poly {1.0 8.43}
-
-proc snap {x} { expr {round($x * 200) / 200.0} }
-
-proc rect {layer x1 y1 x2 y2} {
-    global centre mirror
-    if {$mirror} {
-        lassign [list [expr {2 * $centre - $x2}] [expr {2 * $centre - $x1}]] x1 x2
-    }
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc port_label {name layer x1 y1 x2 y2 use} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    port use $use
-}
-
-# metals from low to high, with vias between
-proc stack {low high x1 y1 x2 y2} {
-    set metal {- m1 m2 m3 m4 m5}
-    for {set level $low} {$level <= $high} {incr level} {
-        rect [lindex $metal $level] $x1 $y1 $x2 $y2
-        if {$level < $high} {
-            rect via$level [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] \
-                [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-        }
-    }
-}
 
 proc place {name x y} {
-    global centre mirror
-    if {$mirror} {
-        getcell $name h child 0 0 parent [snap [expr {2 * $centre - $x}]]um [snap $y]um
-    } else {
-        getcell $name child 0 0 parent [snap $x]um [snap $y]um
-    }
+    set flip [expr {$::mirror ? "h" : ""}]
+    getcell $name {*}$flip child 0 0 parent [um [frame_x $x]] [um $y]
 }
 
 # One row of fingers with the active's lower left at x0 y0. The gate bar is
@@ -202,47 +168,23 @@ proc half {capacitor resistor} {
 # ports, in netlist order
 proc ports {} {
     global width centre height mirror
-    port_label VDD m4 0.0 10.44 $width 13.94 power
-    port_label VSS m4 0.0 53.9 $width $height ground
+    pin VDD m4 0.0 10.44 $width 13.94 power
+    pin VSS m4 0.0 53.9 $width $height ground
     foreach {name side} {D1P 0 D1N 1} {
         set mirror $side
-        port_label $name m3 48.0 [expr {$height - 1.0}] 49.0 $height signal
+        pin $name m3 48.0 [expr {$height - 1.0}] 49.0 $height signal
     }
     foreach {name side} {OUTP 0 OUTN 1} {
         set mirror $side
-        port_label $name m3 0.0 2.5 3.0 22.0 signal
+        pin $name m3 0.0 2.5 3.0 22.0 signal
     }
     set mirror 0
-    port_label VBP m3 [expr {$centre - 1.0}] 0.0 [expr {$centre + 1.0}] 2.0 signal
-}
-
-# Magic writes rppd without EXTBlock (111/0), and LVS does not see the
-# resistor without it, so KLayout adds it 0.18 um around the poly.
-proc add_extblock {gds top boxes} {
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} { set python $::env(PYTHON_EXE) }
-    set script {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-shapes = layout.cell(sys.argv[2]).shapes(layout.layer(111, 0))
-for box in sys.argv[3:]:
-    shapes.insert(db.DBox(*map(float, box.split(","))))
-layout.write(sys.argv[1])
-}
-    exec $python -c $script $gds $top {*}$boxes
+    pin VBP m3 [expr {$centre - 1.0}] 0.0 [expr {$centre + 1.0}] 2.0 signal
 }
 
 proc build {} {
-    global cell build width centre height mirror resistor_at resistor_poly
-    file mkdir $build
-    foreach old [glob -nocomplain -directory $build $cell.mag $cell.gds] {
-        file delete $old
-    }
-    drc off
-    load $cell -silent
-    cellname filepath $cell $build
+    global cell build width centre height mirror
+    open_cell $cell $build
 
     set capacitor [magic::gencell_makecell sg13g2::cap_cmim \
         {*}[sg13g2::cap_cmim_check [dict merge [sg13g2::cap_cmim_defaults] {w 26 l 26}]]]
@@ -261,26 +203,8 @@ proc build {} {
     rect via2 [expr {$centre - 0.9}] 0.4 [expr {$centre + 0.9}] 1.2
     ports
 
-    foreach child [list $capacitor $resistor] {
-        cellname filepath $child $build
-    }
-    writeall force $cell $capacitor $resistor
-    gds write $build/$cell.gds
-
-    lassign $resistor_at x y
-    lassign $resistor_poly dx dy
-    set dx [expr {$dx + 0.18}]
-    set dy [expr {$dy + 0.18}]
-    set boxes {}
-    foreach x [list $x [expr {2 * $centre - $x}]] {
-        lappend boxes [join [list [expr {$x - $dx}] [expr {$y - $dy}] \
-            [expr {$x + $dx}] [expr {$y + $dy}]] ,]
-    }
-    add_extblock $build/$cell.gds $cell $boxes
+    write_layout $cell $build [list $capacitor $resistor]
+    add_extblock $build/$cell.gds $cell
 }
 
-if {[catch build message]} {
-    puts stderr "$cell: $message"
-    exit 1
-}
-quit -noprompt
+run_build
