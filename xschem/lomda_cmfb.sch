@@ -28,20 +28,20 @@ C {lab_pin.sym} 300 30 0 0 {name=l6 lab=SENSEP}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cbypn model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 0 {name=l7 lab=cms}
 C {lab_pin.sym} 400 30 0 0 {name=l8 lab=SENSEN}
-T {200 kohm each keeps the differential load light. The bypass capacitors are twice the pair gates on cms, so the sense network adds little phase} 100 50 0 0 0.2 0.2 {}
+T {200 kohm each keeps the differential load light. The 0.6 pF bypass capacitors carry the common-mode signal past the sense resistors, which with the pair gates on cms would put a pole below 1 MHz} 100 50 0 0 0.2 0.2 {}
 
 T {two degenerated pairs, 17.5 uA a device} 100 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msensea l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=Msensea l=1u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l15 lab=dump}
 C {lab_pin.sym} 80 200 0 0 {name=l16 lab=cms}
 C {lab_pin.sym} 120 230 0 1 {name=l17 lab=sa}
 C {lab_pin.sym} 120 200 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mrefa l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=Mrefa l=1u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l19 lab=fold}
 C {lab_pin.sym} 280 200 0 0 {name=l20 lab=VCMO}
 C {lab_pin.sym} 320 230 0 1 {name=l21 lab=ra}
 C {lab_pin.sym} 320 200 0 1 {name=l22 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 260 1 0 {name=Rdega w=2e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 260 1 0 {name=Rdega w=2e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 170 260 0 0 {name=l55 lab=sa}
 C {lab_pin.sym} 230 260 0 1 {name=l56 lab=ra}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 320 0 0 {name=Mtail_sa l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -54,17 +54,17 @@ C {lab_pin.sym} 320 290 0 1 {name=l57 lab=ra}
 C {lab_pin.sym} 280 320 0 0 {name=l58 lab=VBN}
 C {lab_pin.sym} 320 350 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 320 320 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=Msenseb l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=Msenseb l=1u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l27 lab=dump}
 C {lab_pin.sym} 480 200 0 0 {name=l28 lab=cms}
 C {lab_pin.sym} 520 230 0 1 {name=l29 lab=sb}
 C {lab_pin.sym} 520 200 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mrefb l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=Mrefb l=1u w=72u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 170 0 1 {name=l31 lab=fold}
 C {lab_pin.sym} 680 200 0 0 {name=l32 lab=VCMO}
 C {lab_pin.sym} 720 230 0 1 {name=l33 lab=rb}
 C {lab_pin.sym} 720 200 0 1 {name=l34 lab=VSS}
-C {sg13g2_pr/rppd.sym} 600 260 1 0 {name=Rdegb w=2e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 260 1 0 {name=Rdegb w=2e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 570 260 0 0 {name=l61 lab=sb}
 C {lab_pin.sym} 630 260 0 1 {name=l62 lab=rb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 320 0 0 {name=Mtail_sb l=2.2u w=21u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -77,8 +77,8 @@ C {lab_pin.sym} 720 290 0 1 {name=l63 lab=rb}
 C {lab_pin.sym} 680 320 0 0 {name=l64 lab=VBN}
 C {lab_pin.sym} 720 350 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 720 320 0 1 {name=l66 lab=VSS}
-T {The 5.2 kohm degeneration halves the pairs' transconductance, so the common-mode loop crosses near 10 MHz, below the LREF and fold poles, with no pole-zero pair of its own. Any more and the output common mode drifts by over 15 mV across supply and process} 100 380 0 0 0.2 0.2 {}
-T {L = 1 um keeps the pair gates on cms small. W/L 36 leaves the split tails 60 mV above Vdsat at ss, -40 C with 0.54 V inputs} 100 420 0 0 0.2 0.2 {}
+T {The 3.9 kohm degeneration halves the pairs' transconductance, so the common-mode loop crosses near 10 MHz, below the LREF and fold poles, with no pole-zero pair of its own. It also sets the output common-mode error, which the tails' output conductance drives at 25 mV per volt of supply. Any more and it leaves the 10 mV start-up band at ff, 1.32 V} 100 380 0 0 0.2 0.2 {}
+T {L = 1 um keeps the pair gates on cms small. W/L 72 puts the split tails well above Vdsat with 0.54 V inputs, where their output conductance is lower} 100 420 0 0 0.2 0.2 {}
 
 T {fold mirror, 1 to 2} 900 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=Mdump l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -99,13 +99,13 @@ C {lab_pin.sym} 1320 0 0 1 {name=l46 lab=VDD}
 T {The pair drains sit near VDD - 0.55 V, far from any first-stage node. The dump diode matches the fold diode, so both sides of each pair see the same drain voltage} 900 50 0 0 0.2 0.2 {}
 T {short L for a fold pole above 300 MHz} 1100 70 0 0 0.2 0.2 {}
 
-T {fixed share, 15 of 90 uA} 1500 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfixed l=1u w=13.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {fixed share, 12 of 90 uA} 1500 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=Mfixed l=1u w=11.1u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1480 0 0 0 {name=l48 lab=VBP}
 C {lab_pin.sym} 1520 30 0 1 {name=l49 lab=LREF}
 C {lab_pin.sym} 1520 0 0 1 {name=l50 lab=VDD}
-T {With both outputs at VDD the fold current stops and each load keeps 7.5 uA. That is below what the starved input pair still gives, so the loop pulls out. Three fingers centre the output common mode between ss, 1.08 V and ff, 1.32 V} 1500 50 0 0 0.2 0.2 {}
+T {With both outputs at VDD the fold current stops and each load keeps 6 uA. That is below what the starved input pair still gives, so the loop pulls out. The 3.7 um fingers centre the output common mode between ss, 1.08 V (-7 mV) and ff, 1.32 V (+8 mV)} 1500 50 0 0 0.2 0.2 {}
 
 T {wire loads} 1500 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 200 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
