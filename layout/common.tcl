@@ -7,6 +7,7 @@
 set shift 0.0
 set mirror 0
 set mirror_axis 0.0
+set line_y {}
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
@@ -126,6 +127,78 @@ proc tracks {reach track_y} {
     }
 }
 
+# One row of diffusion strips from x along the bottom edge y, each strip a list of column
+# nets and a list of gate nets. Columns of a net in tracks rise or fall on metal2 to its
+# track, VSS columns carry metal2 through the ties at the heights in vss_y, and the
+# rest are left to the caller. Gates are contacted on the side that gate_side gives
+# their net, and VSS gates are joined to the columns beside them. Returns the columns
+# as {x net} pairs and the left edges of the gates as {x net} pairs.
+proc finger_row {type x y w l strips tracks gate_side {vss_y {}}} {
+    upvar reach reach
+    set row {}
+    set row_gates {}
+    foreach strip $strips {
+        lassign $strip nets gate_nets
+        lassign [strip $type $x $y $w $l [llength $nets]] columns gates
+        foreach cx $columns net $nets {
+            if {[dict exists $tracks $net]} {
+                drain_up $cx $y $w [dict get $tracks $net]
+                dict lappend reach $net $cx
+            } elseif {$net eq "VSS" && [llength $vss_y]} {
+                rect via1 [expr {$cx - 0.1}] [expr {$y + 0.12}] [expr {$cx + 0.1}] [expr {$y + $w - 0.12}]
+                set ys [list {*}$vss_y [expr {$y + $w / 2}]]
+                rect metal2 [expr {$cx - 0.15}] [tcl::mathfunc::min {*}$ys] \
+                    [expr {$cx + 0.15}] [tcl::mathfunc::max {*}$ys]
+                foreach tie_y $vss_y { via1 $cx $tie_y }
+            }
+            lappend row [list $cx $net]
+        }
+        foreach gl $gates net $gate_nets left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+            set side [dict get $gate_side $net]
+            set edge [expr {$side > 0 ? $y + $w : $y}]
+            gate_contact $gl $l $edge $side
+            if {$net eq "VSS"} {
+                set y1 [expr {$side > 0 ? $y + $w - 0.07 : $y + 0.07}]
+                rect metal1 [expr {$left - 0.15}] $y1 [expr {$right + 0.15}] [expr {$edge + $side * 0.42}]
+            }
+            lappend row_gates [list $gl $net]
+        }
+        set x [expr {[lindex $columns end] + 0.15 + 0.6}]
+    }
+    return [list $row $row_gates]
+}
+
+# width of a strip of ncols columns
+proc strip_width {l ncols} {
+    return [expr {0.68 + ($ncols - 2) * 0.38 + ($ncols - 1) * $l}]
+}
+
+# the x of every column or gate of a net in a row
+proc columns_of {row net} {
+    set xs {}
+    foreach column $row {
+        if {[lindex $column 1] eq $net} { lappend xs [lindex $column 0] }
+    }
+    return $xs
+}
+
+# Metal2 line of a net down the side of a cell, with a via1 onto each metal1 track that
+# reaches it. Points are collected in ::line_y first and drawn together by draw_lines.
+proc line_point {net x y} {
+    via1 $x $y
+    dict lappend ::line_y $net $y
+    set ::line_x($net) $x
+}
+
+proc draw_lines {} {
+    dict for {net ys} $::line_y {
+        set x $::line_x($net)
+        rect metal2 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] \
+            [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    }
+    set ::line_y {}
+}
+
 # straps and ports
 # Supply strap on metal1 to metal3 with via rows. The metal3 can run on past
 # x2 to metal3_end.
@@ -147,14 +220,14 @@ proc pin {name layer x1 y1 x2 y2 {use ""} {class ""}} {
     if {$class ne ""} {port class $class}
 }
 
-# metal3 port pad on a cell edge, fed from metal1 or metal2 at (x, y)
-proc edge_port {name x y side} {
-    via 1 $x $y
+# Metal3 port on the cell edge at x = edge, fed through a via2 from metal2 at (x, y).
+# The port itself is the 1 um of the pad at the edge.
+proc edge_port {name x y edge} {
     via 2 $x $y
-    set x2 [expr {$side eq "w" ? $x - 0.6 : $x + 0.6}]
-    rect metal3 [expr {$x2 + ($side eq "w" ? 1 : -1)}] [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
-    label $name $side metal3
-    port make
+    set inner [expr {$edge < $x ? $x + 0.2 : $x - 0.2}]
+    rect metal3 $edge [expr {$y - 0.5}] $inner [expr {$y + 0.5}]
+    set pad [expr {$edge < $x ? $edge + 1.0 : $edge - 1.0}]
+    pin $name metal3 $edge [expr {$y - 0.5}] $pad [expr {$y + 0.5}]
 }
 
 # cell and files

@@ -8,210 +8,248 @@ proc build {} {
     global cell out
     open_cell $cell $out
 
-    # rows
-    set mirror_y 3.5
-    set mirror_l 2.2
+    # columns
+    # Lines of the nets with a port on the west edge run down that edge, the others
+    # down the east side, beyond the VSS spine.
     set finger_w 3.0
-    set cascode_y 13.4
+    set mirror_l 2.2
     set cascode_l 1.0
-    set pmos_y 23.2
-    set top 31.3
-
-    # Channel and drain tracks. Those with a port on the west edge are 1.6 um apart, which
-    # leaves room between their 1 um pads.
-    set track_y {
-        vcn_feed 7.4 TAIL_HI 8.2 ref_mid 9.0 TAIL_LO 9.8 pref_mid 10.6 th_hi_mid 11.4 th_lo_mid 12.2
-        IREF 17.4 TH_HI 18.2 VBP 19.0 TH_LO 19.8
+    set array_x 3.9
+    set lines {
+        TAIL_HI 0.6 TAIL_LO 1.2 TH_HI 1.8 TH_LO 2.4 IREF 3.0
+        ref_mid 48.8 pref_mid 49.4 th_hi_mid 50.0 th_lo_mid 50.6 vcn_feed 51.2 VBP 51.8 VCN 52.4
     }
-    set gate_y [expr {$mirror_y + $finger_w + 0.27}]
-    set vcn_y [expr {$cascode_y + $finger_w + 0.27}]
-    set source_y 13.025
+    set spine_x1 46.1
+    set spine_x2 48.1
+    set width 53.0
 
-    # mirror row, mirrored about the threshold pair
-    set drain {R ref_mid S vcn_feed P pref_mid H TAIL_HI L TAIL_LO}
-    set half {R P H L H L H L H L P S}
-    set strips {}
-    foreach {side units lead trail} [list left $half 2 1 right [lreverse $half] 1 2] {
-        set nets [lrepeat [expr {$lead + 1}] VSS]
-        set gate_nets [lrepeat $lead VSS]
-        foreach unit $units {
-            lappend nets [dict get $drain $unit] VSS
-            lappend gate_nets IREF IREF
-        }
-        lappend nets {*}[lrepeat $trail VSS]
-        lappend gate_nets {*}[lrepeat $trail VSS]
-        lappend strips [list $nets $gate_nets]
-        if {$side eq "left"} {
-            # Mth_hi and Mth_lo as ABBA. Its outer columns are drains, so it needs a
-            # diffusion of its own.
-            lappend strips [list {th_hi_mid VSS th_lo_mid VSS th_hi_mid} {IREF IREF IREF IREF}]
-        }
-    }
+    # Mirror rows of six units, each unit two fingers about a drain. The rows are
+    # point-symmetric about the threshold pair in the middle row, so every device
+    # has its centroid at the centre of the array.
+    set drain {R ref_mid P pref_mid H TAIL_HI L TAIL_LO S vcn_feed}
+    set lower {{R P H L H L} {H L H L P S}}
+    set upper [lreverse [lmap units $lower {lreverse $units}]]
+    set rows [list {*}$lower threshold {*}$upper]
+    set row_y0 3.7
+    set row_pitch 8.65
+    set array_width [strip_width $mirror_l 17]
+    set centre [expr {$array_x + $array_width / 2}]
+    set ties {1.5}
 
-    set x 1.5
-    set mirror_vss {}
-    set reach {}
-    foreach strip $strips {
-        lassign $strip nets gate_nets
-        lassign [strip n $x $mirror_y $finger_w $mirror_l [llength $nets]] columns gates
-        foreach cx $columns net $nets {
-            if {$net eq "VSS"} {
-                rect metal1 [expr {$cx - 0.15}] 3.0 [expr {$cx + 0.15}] [expr {$mirror_y + 0.1}]
-                lappend mirror_vss $cx
-            } else {
-                drain_up $cx $mirror_y $finger_w [dict get $track_y $net]
-                dict lappend reach $net $cx
-            }
-        }
-        foreach gl $gates net $gate_nets left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
-            if {$net eq "IREF"} {
-                gate_contact $gl $mirror_l [expr {$mirror_y + $finger_w}] 1
-            } else {
-                gate_contact $gl $mirror_l $mirror_y -1
-                rect metal1 [expr {$left - 0.15}] 3.0 [expr {$right + 0.15}] [expr {$mirror_y - 0.12}]
-            }
-        }
-        if {[lindex $nets 0] ne "VSS"} { set window $columns }
-        set x [expr {[lindex $columns end] + 0.15 + 0.6}]
-    }
-    set mirror_right [expr {$x - 0.6}]
-    set width [expr {$mirror_right + 1.5}]
-    rect metal1 0 [expr {$gate_y - 0.15}] $mirror_right [expr {$gate_y + 0.15}]
-
-    # cascode row, centred on the window pair
-    set segments {
-        ref_mid IREF 16 pref_mid VBP 12 th_hi_mid TH_HI 6
-        th_lo_mid TH_LO 6 pref_mid VBP 12 ref_mid IREF 16
-    }
-    set row_width -0.6
-    foreach {s d n} $segments {
-        set row_width [expr {$row_width + 0.68 + ($n - 1) * 0.38 + $n * $cascode_l + 0.6}]
-    }
-    set centre [expr {([lindex $window 0] + [lindex $window end]) / 2}]
-    set x [expr {$centre - $row_width / 2}]
-    set cascode_left $x
-    set used {}
-    foreach {s d n} $segments {
-        set ncols [expr {$n + 1}]
-        lassign [strip n $x $cascode_y $finger_w $cascode_l $ncols] columns gates
-        set i 0
-        foreach cx $columns {
-            if {$i % 2 == 0} {
-                rect metal1 [expr {$cx - 0.15}] [expr {$source_y - 0.175}] \
-                    [expr {$cx + 0.15}] [expr {$cascode_y + 0.1}]
-            } else {
-                drain_up $cx $cascode_y $finger_w [dict get $track_y $d]
-                dict lappend reach $d $cx
-            }
-            incr i
-        }
-        foreach gl $gates {
-            gate_contact $gl $cascode_l [expr {$cascode_y + $finger_w}] 1
-        }
-        set right [expr {[lindex $columns end] + 0.15}]
-        rect metal1 $x [expr {$source_y - 0.175}] $right [expr {$source_y + 0.175}]
-
-        # jumper to the channel, over a mirror source column
-        set mid [expr {($x + $right) / 2}]
-        set best {}
-        foreach cx $mirror_vss {
-            if {$cx > $x + 0.5 && $cx < $right - 0.5 && $cx ni $used &&
-                ($best eq "" || abs($cx - $mid) < abs($best - $mid))} {
-                set best $cx
-            }
-        }
-        lappend used $best
-        riser $best [dict get $track_y $s] $source_y
-        dict lappend reach $s $best
-        set x [expr {$right + 0.6}]
-    }
-    rect metal1 $cascode_left [expr {$vcn_y - 0.15}] [expr {$width - 0.1}] [expr {$vcn_y + 0.15}]
-
-    # supply straps and ties
-    strap 0 $width 0 3.0
-    tie p 0.3 [expr {$width - 0.3}] 1.5
-    strap 0 $width 28.3 $top
-    set tie_y 21.0
-
-    # Mfeed and Mvcn_src on one diffusion. The pair is placed so that its vcn_feed column
-    # lies over a mirror source column, which carries no metal2, and drops straight to its track.
-    set feed_x [lindex $mirror_vss end-2]
-    set vss_x [lindex $mirror_vss end]
-    set pair_x [expr {$feed_x - 0.15}]
-    lassign [strip p $pair_x $pmos_y 4.0 1.0 3] pair_columns pair_gates
-    lassign $pair_columns feed_col vdd_col vcn_col
-    foreach gl $pair_gates { gate_contact $gl 1.0 $pmos_y -1 }
-    rect metal1 [expr {$feed_col - 0.15}] [expr {$pmos_y - 0.42}] \
-        [expr {[lindex $pair_gates 1] + 0.94}] [expr {$pmos_y - 0.12}]
-    drain_up $feed_col $pmos_y 4.0 [dict get $track_y vcn_feed]
-    via1 $feed_col [expr {$pmos_y - 0.27}]
-    dict lappend reach vcn_feed $feed_col
-    drain_up $vcn_col $pmos_y 4.0 $vcn_y
-    rect metal1 [expr {$vdd_col - 0.15}] [expr {$pmos_y + 3.9}] [expr {$vdd_col + 0.15}] 28.3
-
-    # Mpref, diode-connected through its gate strap
-    set pref_x [expr {$pair_x - 1.5 - (0.68 + 3 * 0.38 + 4.0)}]
-    lassign [strip p $pref_x $pmos_y 4.5 1.0 5] pref_columns pref_gates
-    foreach gl $pref_gates { gate_contact $gl 1.0 $pmos_y -1 }
-    rect metal1 [expr {[lindex $pref_gates 0] + 0.06}] [expr {$pmos_y - 0.42}] \
-        [expr {[lindex $pref_gates end] + 0.94}] [expr {$pmos_y - 0.12}]
-    foreach cx $pref_columns i {0 1 2 3 4} {
-        if {$i % 2 == 0} {
-            rect metal1 [expr {$cx - 0.15}] [expr {$pmos_y + 4.4}] [expr {$cx + 0.15}] 28.3
+    set k 0
+    foreach units $rows {
+        set y [expr {$row_y0 + $k * $row_pitch}]
+        set tie_below [lindex $ties end]
+        set tie_above [expr {$y + 7.35}]
+        lappend ties $tie_above
+        set gate_y [expr {$y + $finger_w + 0.27}]
+        if {$units eq "threshold"} {
+            # Mth_hi and Mth_lo as ABBA. Its outer columns are drains, so the dummies
+            # are strips of their own.
+            set band {th_hi_mid th_lo_mid}
+            set dummy {{VSS VSS VSS} {VSS VSS}}
+            set strips [list $dummy {{th_hi_mid VSS th_lo_mid VSS th_hi_mid} {IREF IREF IREF IREF}} $dummy]
+            set x [expr {$centre - ([strip_width $mirror_l 3] * 2 + [strip_width $mirror_l 5] + 1.2) / 2}]
         } else {
-            drain_up $cx $pmos_y 4.5 [expr {$pmos_y - 0.27}]
+            set band {TAIL_HI TAIL_LO}
+            set nets {VSS VSS VSS}
+            set gate_nets {VSS VSS}
+            foreach unit $units {
+                set net [dict get $drain $unit]
+                if {$net ni $band} { lappend band $net }
+                lappend nets $net VSS
+                lappend gate_nets IREF IREF
+            }
+            lappend nets VSS VSS
+            lappend gate_nets VSS VSS
+            set strips [list [list $nets $gate_nets]]
+            set x $array_x
         }
+        set track_y {}
+        foreach net $band i {0 1 2 3} {
+            if {$net ne ""} { dict set track_y $net [expr {$y + $finger_w + 0.9 + 0.8 * $i}] }
+        }
+        set reach {}
+        lassign [finger_row n $x $y $finger_w $mirror_l $strips $track_y {IREF 1 VSS -1} \
+            [list $tie_below $tie_above]] row gates
+        dict for {net ty} $track_y {
+            dict lappend reach $net [dict get $lines $net]
+            line_point $net [dict get $lines $net] $ty
+        }
+        tracks $reach $track_y
+
+        # gate strap out to the IREF line
+        set iref_gates [columns_of $gates IREF]
+        rect metal1 [expr {[dict get $lines IREF] - 0.15}] [expr {$gate_y - 0.15}] \
+            [expr {[lindex $iref_gates end] + $mirror_l - 0.06}] [expr {$gate_y + 0.15}]
+        line_point IREF [dict get $lines IREF] $gate_y
+        incr k
     }
-    set vbp_x [lindex $pref_columns 3]
-    riser $vbp_x [dict get $track_y VBP] [expr {$pmos_y - 0.27}]
-    dict lappend reach VBP $vbp_x
 
-    set well_left [expr {$pref_x - 1.0}]
-    set well_right [expr {[lindex $pair_columns end] + 1.15}]
-    rect nwell $well_left 22.3 $well_right 30.0
-    tie n [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] 29.1
+    # Cascode rows. Each segment is a source net, a drain net and a number of fingers.
+    # Sources run down to a bar under the row, on two levels where a row has two
+    # segments, and the bars run out to the east lines.
+    set cascodes {
+        {ref_mid IREF 16 th_hi_mid TH_HI 6}
+        {pref_mid VBP 24}
+        {ref_mid IREF 16 th_lo_mid TH_LO 6}
+    }
+    set edge [expr {[lindex $ties end] + 0.6}]
+    set drain_y {}
+    foreach segments $cascodes {
+        set depth [expr {[llength $segments] == 6 ? 1.05 : 0.5}]
+        set y [expr {$edge + 0.25 + $depth}]
+        set strips {}
+        set band {}
+        set row_width -0.6
+        foreach {source drain_net n} $segments {
+            set nets {}
+            for {set i 0} {$i <= $n} {incr i} {
+                lappend nets [expr {$i % 2 ? $drain_net : $source}]
+            }
+            lappend strips [list $nets [lrepeat $n VCN]]
+            lappend band $drain_net
+            set row_width [expr {$row_width + [strip_width $cascode_l [expr {$n + 1}]] + 0.6}]
+        }
+        set track_y {}
+        foreach net $band i {0 1} {
+            if {$net ne ""} { dict set track_y $net [expr {$y + $finger_w + 0.9 + 0.8 * $i}] }
+        }
+        set reach {}
+        lassign [finger_row n [expr {$centre - $row_width / 2}] $y $finger_w $cascode_l $strips \
+            $track_y {VCN 1}] row gates
+        dict for {net ty} $track_y {
+            dict lappend reach $net [dict get $lines $net]
+            line_point $net [dict get $lines $net] $ty
+            dict set drain_y $net $ty
+        }
+        tracks $reach $track_y
+        set edge [expr {[tcl::mathfunc::max {*}[dict values $track_y]] + 0.2}]
 
-    # Rvcn, then the Mvcn diode
-    set res_x [expr {$well_left - 1.5 - 20.86}]
-    box values [um $res_x] [um 23.5] [um $res_x] [um 23.5]
+        set levels [expr {$depth > 0.5 ? {-0.9 -0.35} : {-0.35}}]
+        foreach {source drain_net n} $segments level $levels {
+            set bar_y [expr {$y + $level}]
+            set xs [columns_of $row $source]
+            foreach cx $xs {
+                rect metal1 [expr {$cx - 0.15}] [expr {$bar_y - 0.15}] [expr {$cx + 0.15}] [expr {$y + 0.1}]
+            }
+            set line [dict get $lines $source]
+            rect metal1 [expr {[lindex $xs 0] - 0.15}] [expr {$bar_y - 0.15}] \
+                [expr {$line + 0.15}] [expr {$bar_y + 0.15}]
+            line_point $source $line $bar_y
+        }
+
+        # gate strap out to the VCN line
+        set gate_y [expr {$y + $finger_w + 0.27}]
+        rect metal1 [expr {[lindex $gates 0 0] + 0.06}] [expr {$gate_y - 0.15}] \
+            [expr {[dict get $lines VCN] + 0.15}] [expr {$gate_y + 0.15}]
+        line_point VCN [dict get $lines VCN] $gate_y
+    }
+    set tie_y [expr {$edge + 0.85}]
+    lappend ties $tie_y
+
+    # PMOS, Rvcn and the Mvcn diode over the last tie, with their tracks under the gates
+    set pmos_y [expr {$tie_y + 3.2}]
+    set vcn_y [expr {$tie_y + 1.4}]
+    set vbp_y [expr {$tie_y + 2.2}]
+    set pgate_y [expr {$pmos_y - 0.27}]
+    set top [expr {$pmos_y + 8.1}]
+    set reach {}
+
+    set mvcn_x [expr {$array_x + 0.6}]
+    set mvcn_y [expr {$tie_y + 1.3}]
+    lassign [strip n $mvcn_x $mvcn_y 3.5 2.2 2] mvcn_columns mvcn_gates
+    lassign $mvcn_columns mvcn_source mvcn_drain
+    set mvcn_top [expr {$mvcn_y + 3.5}]
+    gate_contact [lindex $mvcn_gates 0] 2.2 $mvcn_top 1
+    rect metal1 [expr {$mvcn_source - 0.15}] $tie_y [expr {$mvcn_source + 0.15}] [expr {$mvcn_y + 0.1}]
+    rect metal1 [expr {$mvcn_drain - 0.15}] [expr {$mvcn_top - 0.1}] [expr {$mvcn_drain + 0.15}] [expr {$mvcn_top + 0.42}]
+    rect metal1 [expr {[lindex $mvcn_gates 0] + 0.06}] [expr {$mvcn_top + 0.12}] \
+        [expr {$mvcn_drain + 0.15}] [expr {$mvcn_top + 0.42}]
+
+    set res_x [expr {$mvcn_drain + 1.5}]
+    set res_y [expr {$tie_y + 2.0}]
+    box values [um $res_x] [um $res_y] [um $res_x] [um $res_y]
     magic::gencell sg13g2::rppd rvcn {*}[dict merge [sg13g2::rppd_defaults] \
-        {w 1 l 20 bar 0 guard 0 doports 0}]
+        {w 1 l 20 bar 0 guard 0 doports 0 vias 0}]
     select cell rvcn
     rotate 90
     flatten -doinplace rvcn
     select clear
-    set res_right [expr {$res_x + 20.86 - 0.19}]
-    via1 $res_right $vcn_y
-    rect metal2 [expr {$res_right - 0.15}] $vcn_y [expr {$res_right + 0.15}] 23.6
+    rect metal1 [expr {$mvcn_drain - 0.15}] [expr {$res_y + 0.2}] [expr {$res_x + 0.23}] [expr {$res_y + 0.8}]
+    set res_right [expr {$res_x + 20.71}]
+    rect metal1 [expr {$res_right - 0.15}] [expr {$vcn_y - 0.2}] [expr {$res_right + 0.15}] [expr {$res_y + 0.8}]
+    dict lappend reach VCN $res_right
 
-    set mvcn_x [expr {$res_x - 1.5 - 2.88}]
-    lassign [strip n $mvcn_x 22.2 3.5 2.2 2] mvcn_columns mvcn_gates
-    lassign $mvcn_columns mvcn_source mvcn_drain
-    gate_contact [lindex $mvcn_gates 0] 2.2 25.7 1
-    rect metal1 [expr {$mvcn_drain - 0.15}] 25.6 [expr {$mvcn_drain + 0.15}] 26.12
-    rect metal1 [expr {[lindex $mvcn_gates 0] + 0.06}] 25.82 [expr {$mvcn_drain + 0.15}] 26.12
-    rect metal1 $mvcn_drain 23.7 [expr {$res_x + 0.045}] 24.3
-    rect metal1 [expr {$mvcn_source - 0.15}] 21.6 [expr {$mvcn_source + 0.15}] 22.3
+    # Mpref, diode-connected through its gate strap
+    set pref_x [expr {$res_right + 2.5}]
+    lassign [strip p $pref_x $pmos_y 4.5 1.0 5] pref_columns pref_gates
+    foreach gl $pref_gates { gate_contact $gl 1.0 $pmos_y -1 }
+    rect metal1 [expr {[lindex $pref_gates 0] + 0.06}] [expr {$pgate_y - 0.15}] \
+        [expr {[lindex $pref_gates end] + 0.94}] [expr {$pgate_y + 0.15}]
+    foreach cx $pref_columns i {0 1 2 3 4} {
+        if {$i % 2 == 0} {
+            rect metal1 [expr {$cx - 0.15}] [expr {$pmos_y + 4.4}] [expr {$cx + 0.15}] [expr {$pmos_y + 5.2}]
+        } else {
+            drain_up $cx $pmos_y 4.5 $vbp_y
+            via1 $cx $pgate_y
+            dict lappend reach VBP $cx
+        }
+    }
 
-    tie p [expr {$mvcn_x - 0.5}] [expr {$width - 0.3}] $tie_y
-    riser $vss_x 1.5 $tie_y
+    # Mfeed and Mvcn_src on one diffusion, Mfeed diode-connected
+    set pair_x [expr {[lindex $pref_columns end] + 0.15 + 1.5}]
+    lassign [strip p $pair_x $pmos_y 4.0 1.0 3] pair_columns pair_gates
+    lassign $pair_columns feed_column vdd_column vcn_column
+    foreach gl $pair_gates { gate_contact $gl 1.0 $pmos_y -1 }
+    set feed_line [dict get $lines vcn_feed]
+    rect metal1 [expr {$feed_column - 0.15}] [expr {$pgate_y - 0.15}] \
+        [expr {$feed_line + 0.15}] [expr {$pgate_y + 0.15}]
+    line_point vcn_feed $feed_line $pgate_y
+    drain_up $feed_column $pmos_y 4.0 $pgate_y
+    drain_up $vcn_column $pmos_y 4.0 $vcn_y
+    dict lappend reach VCN $vcn_column
+    rect metal1 [expr {$vdd_column - 0.15}] [expr {$pmos_y + 3.9}] [expr {$vdd_column + 0.15}] [expr {$pmos_y + 5.2}]
 
-    # channel and drain tracks, each across what it reaches
-    dict lappend reach IREF 3.0
-    riser 3.0 $gate_y [dict get $track_y IREF]
-    foreach net {TAIL_HI TAIL_LO TH_HI TH_LO} { dict lappend reach $net 0.6 }
-    dict lappend reach VBP [expr {$width - 0.6}]
+    set track_y [dict create VCN $vcn_y VBP $vbp_y]
+    dict for {net ty} $track_y {
+        dict lappend reach $net [dict get $lines $net]
+        line_point $net [dict get $lines $net] $ty
+    }
     tracks $reach $track_y
 
-    # ports
-    pin VDD metal3 0 28.3 $width $top power bidirectional
-    pin VSS metal3 0 0 $width 3.0 ground bidirectional
-    edge_port IREF 0.6 $gate_y w
-    edge_port VCN [expr {$width - 0.6}] $vcn_y e
-    edge_port VBP [expr {$width - 0.6}] [dict get $track_y VBP] e
-    foreach net {TAIL_HI TAIL_LO TH_HI TH_LO} {
-        edge_port $net 0.6 [dict get $track_y $net] w
+    set well_left [expr {$pref_x - 1.0}]
+    set well_right [expr {[lindex $pair_columns end] + 1.15}]
+    rect nwell $well_left [expr {$tie_y + 1.4}] $well_right [expr {$pmos_y + 6.8}]
+    tie n [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] [expr {$pmos_y + 5.9}]
+
+    # VSS spine, with the ties out to it
+    foreach ty [lrange $ties 1 end] {
+        tie p [expr {$array_x - 0.3}] $spine_x2 $ty
+        foreach x [list [expr {$spine_x1 + 0.5}] [expr {$spine_x2 - 0.5}]] {
+            via 1 $x $ty
+            via 2 $x $ty
+        }
     }
+    rect metal3 $spine_x1 0 $spine_x2 [expr {$tie_y + 0.6}]
+    draw_lines
+
+    # supply straps and the substrate tie
+    strap 0 $width 0 3.0
+    tie p 0.3 [expr {$width - 0.3}] 1.5
+    strap 0 $width [expr {$pmos_y + 5.1}] $top
+
+    # ports
+    pin VDD metal3 0 [expr {$pmos_y + 5.1}] $width $top power bidirectional
+    pin VSS metal3 0 0 $width 3.0 ground bidirectional
+    set gate_y [expr {$row_y0 + $finger_w + 0.27}]
+    set port_y [dict create IREF $gate_y TAIL_HI [expr {$gate_y + 1.6}] TAIL_LO [expr {$gate_y + 3.2}]]
+    foreach net {TH_HI TH_LO} { dict set port_y $net [dict get $drain_y $net] }
+    dict for {net y} $port_y {
+        edge_port $net [dict get $lines $net] $y 0
+    }
+    edge_port VCN [dict get $lines VCN] $vcn_y $width
+    edge_port VBP [dict get $lines VBP] [expr {$vbp_y - 4.0}] $width
 
     write_layout $cell $out
     add_extblock $out/$cell.gds $cell
