@@ -6,9 +6,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 COSIM := build/rtl/lomda_sequencer_cosim.vvp
 XSCHEM_HOME := build/xschem/home
 CONFIG := signoff/lomda.toml
+CONFIGS := signoff/lomda.toml signoff/lomda_ota.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists ota layout rules rtl system test pytest signoff pending plots clean
+.PHONY: all setup netlists ota layout extracted rules rtl system test pytest signoff pending plots clean
 
 all: system
 
@@ -48,6 +49,17 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 build/layout/lomda_ota.gds: $(OTA_LEAVES:%=build/layout/%.gds)
 
+# extracted core with its parallel fingers merged, which simulates as fast as the schematic
+extracted: build/pex/lomda_ota.spice
+
+# The block's configuration names this very file, so Magic's extraction runs from a copy of it
+# that does not.
+build/pex/lomda_ota.spice: build/layout/lomda_ota.gds build/lomda_ota.spice layout/merge_fingers.py
+	mkdir -p build/pex
+	sed '/^extracted = /d' signoff/lomda_ota.toml > build/pex/magic.toml
+	signoff extract build/pex/magic.toml lomda_ota
+	$(PYTHON) layout/merge_fingers.py build/extracted/lomda_ota.spice $@
+
 # own measurement of rules LU.b and the wide-metal spacing
 rules: build/layout/lomda_ota.gds
 	$${PYTHON_EXE:-python3} layout/rules.py $<
@@ -65,8 +77,9 @@ system: netlists rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
-	signoff run $(CONFIG)
+# both configurations run whole, and either failing fails the target
+signoff: netlists rtl ota layout extracted
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -85,7 +85,7 @@ cdone done 0 50f
 .save v(pass) v(done) v(outp) v(outn)
 .control
 {shifts}
-tran 1n {stop}
+tran 1n {stop} 0 10n
 {chr(10).join(measures)}
 meas tran pass_v find v(pass) at={stop - 20e-9}
 meas tran done_v find v(done) at={stop - 20e-9}

@@ -88,17 +88,22 @@ def devices(text, top):
 def signal_devices(found):
     """Devices that must stay saturated: no shorted dummy, no cascode of a wide-swing reference.
 
-    A reference cascode carries the gate of the device below it on its drain, so its VDS is that
-    device's VGS less its VDS. It may run in triode, which moves the mirror ratio by a percent.
+    A reference cascode carries the gate of the device below it on one terminal and that
+    device's drain (not its rail) on the other, so its VDS is that device's VGS less its VDS. It may run
+    in triode, which moves the mirror ratio by a percent. Drain and source are taken as a pair,
+    because an extraction may write them either way round.
     """
-    below = {}
+    by_gate = {}
     for device in found:
-        below.setdefault(device.drain, []).append(device)
+        by_gate.setdefault(device.gate, []).append(device)
     kept = []
     for device in found:
+        ends = (device.drain, device.source)
         if device.drain == device.source:
             continue
-        if any(other.gate == device.drain for other in below.get(device.source, [])):
+        if device.gate not in ends and any(
+                other is not device and bottom in (other.drain, other.source) and bottom != other.bulk
+                for top, bottom in (ends, ends[::-1]) for other in by_gate.get(top, [])):
             continue
         kept.append(device)
     return kept

@@ -12,6 +12,8 @@ XMloadc OUT BIAS low VSS sg13_lv_nmos w=3u l=1u ng=1 m=1
 XMpair OUT IN VDD VDD sg13_lv_pmos w=6u
 + l=1u ng=1 m=1
 XMdummy VDD VDD VDD VDD sg13_lv_pmos w=6u l=1u ng=1 m=1
+XMfeed feed feed VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
+XMcopy OUT feed VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
 XRz OUT REF VSS rppd w=2e-6 l=16e-6 m=1 b=0
 .ends
 .subckt top VDD VSS A B
@@ -20,11 +22,12 @@ xtwo VDD VSS B A BN stack
 .ends
 """
 
-# flat, as an extraction writes it: renumbered devices, x1/n nets become x1_n
+# flat, as an extraction writes it: renumbered devices, x1/n nets become x1_n, and drain and
+# source of the reference cascode X1 the other way round
 FLAT = """
 .subckt top VDD VSS A B
 X0 xone_mid xone_REF VSS VSS sg13_lv_nmos w=3u l=2.2u
-X1 xone_REF BN xone_mid VSS sg13_lv_nmos w=3u l=1u
+X1 xone_mid BN xone_REF VSS sg13_lv_nmos w=3u l=1u
 X2 B A VDD VDD sg13_lv_pmos w=3u l=1u
 X3 B A VDD VDD sg13_lv_pmos w=3u l=1u
 C0 B VSS 1.5f
@@ -34,7 +37,7 @@ C0 B VSS 1.5f
 
 def test_flatten_names_and_nets():
     found = netlist.devices(HIERARCHY, "TOP")
-    assert len(found) == 12
+    assert len(found) == 16
     pair = [device for device in found if device.path == "xtwo.xmpair"][0]
     assert (pair.drain, pair.gate, pair.source, pair.bulk) == ("a", "b", "vdd", "vdd")
     assert pair.probe("xota") == "n.xota.xtwo.xmpair.nsg13_lv_pmos"
@@ -46,8 +49,9 @@ def test_signal_devices_drop_dummies_and_reference_cascodes():
     kept = {device.path for device in netlist.signal_devices(netlist.devices(HIERARCHY, "top"))}
     assert "xone.xmrefc" not in kept and "xtwo.xmrefc" not in kept
     assert "xone.xmdummy" not in kept
-    assert {"xone.xmref", "xone.xmload", "xone.xmloadc", "xone.xmpair"} <= kept
-    assert len(kept) == 8
+    # a diode feeding a mirror output sits above it too, but is no reference cascode
+    assert {"xone.xmref", "xone.xmload", "xone.xmloadc", "xone.xmpair", "xone.xmfeed"} <= kept
+    assert len(kept) == 12
 
 
 def test_flat_netlist_keeps_every_split_device():
