@@ -85,12 +85,14 @@ pending:
 	@echo "signoff/pending:"
 	@grep -v '^[[:space:]]*\(#\|$$\)' signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
-# datasheet plots from schematic runs at tt (needs matplotlib, see doc/requirements.txt)
-plots: netlists rtl
-	for bench in ac thd startup; do signoff sim $(CONFIG) $$bench --corner tt > /dev/null || exit 1; done
+# datasheet plots from runs at tt with the core extracted, and the drawn core (needs
+# matplotlib, see doc/requirements.txt)
+plots: netlists rtl ota layout extracted
+	for bench in ac thd startup; do signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; done
 	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/layout_png.py build/layout/lomda_ota.gds doc/plots/lomda_ota_layout.png
 
 clean:
 	rm -rf build

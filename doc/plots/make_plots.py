@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the schematic runs at tt that `make plots` leaves in build/signoff."""
+"""Datasheet plots from the runs at tt, with the core extracted, that `make plots` leaves in build/signoff."""
 
 import sys
 from pathlib import Path
@@ -35,7 +35,7 @@ def loop_gain():
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.set_ylim(-270, 10)
-    figure.suptitle("Lomda loop gains, schematic, tt", fontsize=10)
+    figure.suptitle("Lomda loop gains, extracted core, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "loop_gain.png", dpi=90)
 
@@ -52,7 +52,7 @@ def distortion():
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"1 Vpp differential at 250 kHz, schematic, tt: THD {result.thd_dbc:.1f} dBc", fontsize=10)
+    axis.set_title(f"1 Vpp differential at 250 kHz, extracted core, tt: THD {result.thd_dbc:.1f} dBc", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "thd_spectrum.png", dpi=90)
 
@@ -66,7 +66,7 @@ def startup():
     axis.set_xlabel("time (us)")
     axis.set_ylabel("output common mode (V)")
     axis.legend(fontsize=8)
-    axis.set_title("Start-up, schematic, tt", fontsize=10)
+    axis.set_title("Start-up, extracted core, tt", fontsize=10)
     figure.tight_layout()
     figure.savefig(OUT / "startup.png", dpi=90)
 
