@@ -71,7 +71,7 @@ $(COSIM): rtl/lomda_sequencer_cosim.sv rtl/lomda_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s lomda_sequencer_cosim -o $@ $^
 
-system: netlists rtl
+system: netlists rtl ota layout extracted
 	signoff sim $(CONFIG) system --corner tt
 
 pytest:

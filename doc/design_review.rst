@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it by hand and reported only faults they could show. A second
-reading of the plan added case C1. The table keeps each case, how serious it was, what changed in
-the design and which run covers it. Figures quoted here are from schematic runs.
+reading of the plan added case C1, and a review of the first whole circuit, read as landed and run
+on its own benches at the corners and at crossings, added cases F1 to F3. The table keeps each
+case, how serious it was, what changed in the design and which run covers it. Figures are from the
+CI run of ``signoff run`` with the core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,63 +22,70 @@ the design and which run covers it. Figures quoted here are from schematic runs.
        below the CMFB pair's source and the CMFB devices leave saturation.
      - serious
      - The CMFB pairs' VCMO-side currents fold through a PMOS mirror into LREF, the reference of the
-       load mirror. No CMFB device touches a first-stage node. The second stage's L holds the
-       first-stage nodes at 0.44 V (ff, -40 C) to 0.55 V (ss).
-     - headroom bench at ss_cold and ff_cold (row headroom, 50 mV), ac bench at ff_cold
+       load mirror. No CMFB device touches a first-stage node. The second stage holds the
+       first-stage nodes between 0.43 V (ff) and 0.53 V (ss).
+     - headroom bench at every corner (row headroom, 50 mV), which finds its devices by their nets
+       in the extracted netlist; ac bench at every corner
    * - R2
      - Both outputs at VDD at ss, -40 C. The starved input pair gives about 9 uA a side, so a larger
        fixed share in the loads keeps the outputs stuck.
      - serious
-     - The fixed share is 20 of the 90 uA in LREF, 10 uA a load, and the fold sets the other 78 %.
+     - The fixed share is 12 of the 90 uA in LREF, 6 uA a load, and the fold sets the rest.
      - startup bench at every corner, with 1 us and 10 us ramps and a start with both outputs at VDD
    * - R3
      - Offset budget without the feedback network's mismatch, with 0.5 um rppd and small loads.
      - serious
      - Rin, Rf and the 1 kohm replica are 2 um wide units, interdigitated in layout. Loads are
-       59 um2, the input pair 120 um2. CMFB mismatch moves only the common mode.
-     - offset bench, 50 samples at tt. The run with MOS mismatch off, to show the resistor share,
-       has not been run yet and is listed as pending.
+       54 um2 at W/L 24, the input pair 270 um2. CMFB mismatch moves only the common mode.
+     - offset bench, 50 samples at tt (row offset_sigma). The same 50 samples of the schematic with
+       MOS mismatch off and resistor mismatch on gave a sigma of 0.18 mV, the resistors' share, run
+       once outside CI from the sample decks of ``signoff sim ... offset --samples 50``.
    * - R4
      - S1 as a transmission gate outside the loop, at 130 ohm and a 4:1 resistance swing, gives
        -61 to -64 dBc.
      - serious
      - S1 is one NMOS switch, W/L 920, 9 ohm at tt and about 19 ohm at ss, -40 C, 1.08 V. The last
        Rin unit is shortened by 9 ohm.
-     - thd bench at ss_cold. The run with S1 replaced by a fixed resistor has not been run yet and
-       is listed as pending.
+     - thd bench at ss_cold (row thd). Run once outside CI on the schematic with S1 replaced by a 9 ohm
+       resistor: -89.2 dBc against -83.6 dBc with S1, so S1 alone is near -85 dBc there.
    * - R5
      - Gain-bandwidth of 32 to 55 MHz with a truly long pair and the second pole left out.
      - serious
-     - 90 uA tail, pair W/L 120, second pole with C1 in the budget.
-     - ac bench at every corner printing gbw_mhz
+     - 90 uA tail, pair W/L 120 at L = 1.5 um, second pole with C1 in the budget.
+     - ac bench at every corner (row gbw), and the core alone in ``signoff/lomda_ota.toml``
    * - R6
      - The ac bench cannot open the common-mode loop while the sense resistors sit on OUTP and OUTN
        inside the op-amp.
      - serious
      - lomda_ota brings the sense resistors out as SENSEP and SENSEN, tied to the outputs in
        lomda_analog. The probes sit between the output pins and everything they drive.
-     - ac bench. The planted fault no_sense_bypass removes the bypass capacitors, and pm_cm_deg
-       fell from 58 to -12 degrees at tt.
+     - ac bench. The planted fault no_sense_bypass leaves the bypass capacitors out of schematic and
+       layout. In a run of the faulty copy outside CI, pm_cm_deg fell to -18.7 degrees at tt on
+       the extracted core, and CI catches the fault.
    * - R7
      - The 1 % settling time jumps where the step's overshoot crosses 1 %, so the model row fails
        near 71 degrees of phase margin.
      - serious
-     - Differential phase margin held near 75 degrees and above (73 to 87 degrees over the corners).
-       The model is not built yet.
+     - The differential phase margin stays between 67.9 and 86 degrees over the corners and
+       crossings. The model is not built yet.
      - model bench, not yet run (listed as pending)
    * - R8
      - TEST held high through power-up: the five decisions fall while the outputs are still at a
        rail, and a part with 10 mV of offset passes.
      - moderate
      - The sequencer ignores TEST for 128 clocks after RST_N rises.
-     - sequencer bench case with TEST high through reset (row logic_bench). The system run at
-       ss_cold with TEST high through the ramp and 10 mV injected has not been run yet and is listed.
+     - sequencer bench case with TEST high through reset (row logic_bench), and the power_up bench
+       at every corner (row screen_power_up): TEST high through a 1 us ramp and RST_N released as
+       VDD arrives, a part with 10 mV of offset must fail and one with none must pass.
    * - R9
      - Stepping every offset value in the screen bench costs over an hour of CPU a corner.
      - moderate
-     - The screen bench bisects for each sign, eight sequences a sign, two signs side by side.
-     - screen bench, 2.3 minutes wall time at tt on the schematic. The whole CI run took 15 minutes
-       on 8 cores, 12 of them for the 20-sample mismatch run of the screen.
+     - The screen bench bisects for each sign, eight sequences a sign, two signs side by side, with
+       the time step held to 10 ns. The core's extraction has its parallel fingers merged, which
+       makes a screen sequence of the extracted core as fast as one of the schematic. Measured
+       outside CI at ff_hot, the screen bench took 140 s with the merged netlist, and one
+       sequence of Magic's netlist of single fingers took about seven times as long as on the merged one.
+     - screen bench at every corner; the time of the whole CI run is in the README
    * - C1
      - Comparator mismatch has no budget, so parts can screen outside 3 to 6 mV while every row
        passes.
@@ -87,4 +96,35 @@ the design and which run covers it. Figures quoted here are from schematic runs.
        input keeps latch kick-back from shifting the trip. The screen bench takes each part's own
        offset out of its trip, read in normal mode in every step.
      - own row screen_trip_mismatch: both trip points in every sample of a 20-sample fixed-seed
-       mismatch run at tt, held to 3 to 6 mV. It read 3.99 to 4.91 mV (sigma 0.19 to 0.21 mV).
+       mismatch run at tt, held to 3 to 6 mV
+   * - F1
+     - The startup figure judged each copy against its own final values. With IREF at zero in the
+       10 us ramp copy, the outputs sat at 0.20 V and the bench printed settle2_us = 0 at tt.
+     - serious
+     - Each copy is judged against VCMO and against the differential output of a fourth copy
+       started from its DC operating point. A copy still outside the 10 mV band at the end of the
+       record fails the bench.
+     - pytest cases with a copy that never starts and one that settles off its DC start, both of
+       which must fail; the bench itself, with IREF at zero in the 10 us copy, failed at tt on the
+       schematic in a run outside CI; row startup at every corner
+   * - F2
+     - The load cascode was 38 mV short of saturation at ff, 1.08 V, 85 C and the open-loop gain
+       fell to 60.6 dB there. At ss_hot the least margin was 28 mV. The headroom row ran only at
+       the two cold corners.
+     - serious
+     - The VCN diode runs near its zero-temperature-coefficient current with a small rppd level
+       shift, so the mid nodes follow the bottoms' saturation voltage over temperature. Loads are
+       W/L 24 at L = 1.5 um, cascodes W/L 144, the bias families share one density, and the
+       reference cascodes are four and six times wider so that they work in triode at ff, 85 C
+       without pulling their mid nodes down.
+     - row headroom at every corner; ac bench at ff_hot; the crossings (least margin 51.1 mV at
+       ss_cold_bcs)
+   * - F3
+     - The common-mode phase margin was 49.2 degrees at ff, 1.08 V, 85 C and 49.4 degrees at ss,
+       1.08 V, 85 C with passives bcs, and the differential margin fell to 69 degrees there.
+     - serious
+     - No sense attenuator, whose pole-zero pair lay near the crossover. The CMFB pairs are
+       degenerated by 3.9 kohm, which lowers the crossover to near 10 MHz, and the load bottoms'
+       shorter L halves the capacitance on LREF.
+     - row phase_margin_cm at every corner (ff_hot is now one), and the crossings (57.2 degrees at
+       ss_hot_bcs, 52.6 degrees at ff_hot_hv)

@@ -147,3 +147,28 @@ The startup figure measured each copy against its own final values, so a copy wi
 that rested at 0.20 V read as settled at once. Each copy is now judged against VCMO and against
 the differential output of a copy started from its DC operating point, and a copy that is still
 outside the band at the end of the record fails the bench.
+
+Output common mode outside the start-up band at ff, 1.32 V
+----------------------------------------------------------
+Once the start-up figure judged the common mode against VCMO, the start-up bench failed at ff,
+1.32 V, -40 C with the passives at wcs, because the output common mode sat 14.8 mV above VCMO and
+never entered the 10 mV band. The common-mode tails' output conductance raises the pairs' current
+with the supply, and the 5.2 kohm degeneration turned that into 25 mV of common-mode error a volt.
+The pairs are now W/L 72, which lifts their tails further above saturation, the degeneration is
+3.9 kohm and the fixed share 11.1 um, and the error stays between -7 and +8 mV.
+
+Reference cascodes not found in the extracted netlist
+-----------------------------------------------------
+On the extracted core the headroom bench read -40 mV at tt, from the fingers of the IREF reference
+cascode. Magic writes drain and source of a finger either way round, and the bench recognised a
+reference cascode by its drain carrying the gate of the device below it. It now takes drain and
+source as a pair and reads 69.1 mV there, the same as the schematic.
+
+Screen of the extracted core seven times slower
+-----------------------------------------------
+Magic's extraction writes each of the core's 840 fingers as a transistor of its own, and one screen
+sequence of the extracted core took about 120 s against 17 s for the schematic, which would have
+made the 20-sample mismatch row alone take over an hour of CI. The project now signs off on the same
+extraction with the parallel fingers of each device merged, which keeps every net and wiring
+capacitor and simulates as fast as the schematic. A time step of at most 10 ns in the screen's
+transient took another third off.

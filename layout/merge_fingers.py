@@ -2,7 +2,7 @@
 """Merge the parallel fingers of an extracted SPICE netlist into one device each.
 
 Magic writes every finger as its own transistor, which makes a transient of the drawn core
-eight times slower than one of the schematic. Fingers with the same model, length, finger
+about seven times slower than one of the schematic. Fingers with the same model, length, finger
 width, gate, bulk and pair of channel nets become one device with the summed width, the
 finger count as ng, and their junction areas and perimeters summed on each net. Every other
 line passes unchanged.

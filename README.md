@@ -26,7 +26,12 @@ reference of the load mirror, so no CMFB device touches a first-stage node.
 
 The five leaf cells are xschem schematics in `xschem/`. The levels above them are hand-written
 SPICE in `spice/`, the sequencer is `rtl/lomda_sequencer.sv`, and the benches are plain ngspice
-decks in `benches/` with their measurement code in `lomda/`. The datasheet is `doc/datasheet.rst`.
+decks and short Python commands in `benches/` with their measurement code in `lomda/`. The op-amp
+core lomda_ota (bias, input stage, output stages and common-mode feedback) is drawn in Magic by the
+Tcl scripts in `layout/`, one a leaf and one that places and wires them. The window and the
+feedback network stay schematic. The datasheet is `doc/datasheet.rst`.
+
+![lomda_ota as drawn, 232 x 140 um](doc/plots/lomda_ota_layout.png)
 
 ## Commands
 
@@ -35,43 +40,62 @@ make setup     # packages for a fresh machine (apt and pip, as root)
 make           # build from source and run the main job, the system bench at tt
 ```
 
-`make` netlists the schematics, builds the sequencer for ngspice's d_cosim and runs the whole IP
-at tt: a 250 kHz tone through the amplifier and then the offset screen. It prints the closed-loop
-gain, PASS and DONE. `make test` is the test command, and CI (`bash .ci/run`) runs it: the Python
-tests, then `signoff run signoff/lomda.toml` over every corner and mismatch run, then the list of
-open items in `signoff/pending`.
+`make` netlists the schematics, builds the sequencer for ngspice's d_cosim, draws and extracts the
+core, and runs the whole IP at tt: a 250 kHz tone through the amplifier and then the offset screen.
+It prints the closed-loop gain, PASS and DONE. `make test` is the test command, and CI
+(`bash .ci/run`) runs it: the Python tests, our own measurement of the layout rules LU.b and the
+wide-metal spacing (`layout/rules.py`), `signoff run` on both configurations in `signoff/`, and then
+the list of open items in `signoff/pending`.
 
 The project needs the sign-off command `signoff`, which is installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+is on the pending list. `signoff/lomda.toml` holds the whole circuit with the core extracted,
+`signoff/lomda_ota.toml` the drawn core alone (DRC in the kit's deck, LVS, and its gain-bandwidth).
+
+The extraction that both configurations simulate is Magic's, run by `signoff extract`, with the
+parallel fingers of each device merged into one (`layout/merge_fingers.py`). Magic writes each of
+the 840 fingers as a transistor of its own, which made a screen sequence about seven times slower than on
+the schematic. The merged netlist has the same nets, devices and wiring capacitors, and runs as
+fast as the schematic.
 
 ## Results
 
-The figures below come from one `signoff run signoff/lomda.toml` of this revision (the CI run),
-on the schematic netlists with estimated wire loads. No layout has been extracted yet. Each corner
-is named by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives
-wcs), ss_cold (1.08 V, -40 C, passives wcs) and ff_cold (1.32 V, -40 C, passives bcs).
+The figures below come from one CI run (`bash .ci/run` on a clean clone, 18.6 minutes on 8 cores)
+of this revision. The op-amp core is the extracted layout in every figure; the window comparators,
+the feedback network and the output buffers of the sequencer are schematic, so signoff's own table
+calls these mixed runs schematic. The core-alone gain-bandwidth row comes from
+`signoff/lomda_ota.toml` and is purely extracted. No figure comes from a model. Each corner is named
+by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs),
+ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs) and ff_hot (1.08 V,
+85 C, passives bcs).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Open-loop gain, full load (dB) | at least 60 | 65.2 | 61.7 | 65.2 | 67.5 | met |
-| Gain-bandwidth, full load (MHz) | at least 50 | 112 | 84 | 178 | 158 | met |
-| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -88.2 | -74.9 | -83.1 | -94.4 | met |
-| THD, stretch (dBc) | at most -76 | -88.2 | -74.9 | -83.1 | -94.4 | missed at ss_hot |
-| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.64 | | | | met, stretch met |
-| Screen trip, both signs (mV) | 3 to 6 | 4.52 | 4.99 | 4.90 | 4.01 | met |
-| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.99 to 4.91 | | | | met |
-| Supply current, normal and test mode (mA) | at most 2.1 | 1.19 | | | | met |
-| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9969 | | | | met |
-| Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | met |
-| Differential phase margin (deg) | at least 60 | 77.8 | 81.1 | 87.6 | 74.2 | met |
-| Common-mode phase margin (deg) | at least 50 | 57.9 | 57.7 | 65.1 | 57.4 | met |
-| Start-up (us) | at most 5 | 0.40 | 0.43 | 0.43 | 0.34 | met |
-| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | met |
-| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | | | 57.5 | 81.2 | met |
-| Model settling agreement (%) | at most 10 | | | | | not built |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | | | | | not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Open-loop gain, full load (dB) | at least 60 | 67.6 | 63.8 | 67.5 | 70.1 | 64.1 | met |
+| Gain-bandwidth, full load (MHz) | at least 50 | 158 | 116 | 225 | 224 | 105 | met |
+| Gain-bandwidth, core alone (MHz) | at least 50 | 186 | 143 | 242 | 251 | 136 | met |
+| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | met |
+| THD, stretch (dBc) | at most -76 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | missed at ss_hot |
+| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | met, stretch met |
+| Screen trip, both signs (mV) | 3 to 6 | 4.48 | 4.95 | 4.80 | 4.01 | 4.15 | met |
+| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.97 to 5.15 | | | | | met |
+| Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.72 | | | | | met |
+| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9973 | | | | | met |
+| Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Differential phase margin (deg) | at least 60 | 75.9 | 78.7 | 84.4 | 73.0 | 68.3 | met |
+| Common-mode phase margin (deg) | at least 50 | 63.0 | 63.0 | 67.7 | 62.5 | 53.6 | met |
+| Start-up (us) | at most 5 | 0.64 | 0.66 | 0.68 | 0.69 | 0.53 | met |
+| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 69.1 | 68.2 | 60.4 | 70.5 | 53.9 | met |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
+| lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | met |
+| Model settling agreement (%) | at most 10 | | | | | | not built |
+| Sequencer flow: violations, setup and hold slack | 0, at least 0 | | | | | | not built |
 
-The verdict of that run is SIGNOFF OPEN: every row that is not met has no bench yet and stands in
-`signoff/pending`, which also lists the parts of the specification that are not built (the drawn
-op-amp, the Verilog-A model, the sequencer's flow and the remaining planted faults).
+The verdict of that run is SIGNOFF OPEN for `signoff/lomda.toml`, where every row that is not met
+has no bench yet and stands in `signoff/pending`, and SIGNOFF PASS for `signoff/lomda_ota.toml`.
+The four planted faults (a shorted nulling resistor, missing sense bypass capacitors and a floating
+output-stage bias in the layout, and a majority of two in the sequencer) were all caught. The
+pending list also names the parts of the specification that are not built: the Verilog-A model,
+the sequencer's flow, the programmable gain and the dense screen sweep. The crossings outside the
+sign-off corners are recorded in `doc/crossings.rst`.
