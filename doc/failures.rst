@@ -167,8 +167,8 @@ source as a pair and reads 69.1 mV there, the same as the schematic.
 Screen of the extracted core seven times slower
 -----------------------------------------------
 Magic's extraction writes each of the core's 840 fingers as a transistor of its own, and one screen
-sequence of the extracted core took about 120 s against 17 s for the schematic, which would have
-made the 20-sample mismatch row alone take over an hour of CI. The project now signs off on the same
+sequence of the extracted core took about 120 s against 17 s once its fingers are merged, which
+would have made the 20-sample mismatch row alone take over an hour of CI. The project now signs off on the same
 extraction with the parallel fingers of each device merged, which keeps every net and wiring
 capacitor and simulates as fast as the schematic. A time step of at most 10 ns in the screen's
 transient took another third off.
