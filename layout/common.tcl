@@ -284,3 +284,14 @@ proc run_build {} {
     }
     quit -noprompt
 }
+
+# VSS spine of a leaf, with every tie row but the first run out to it
+proc vss_spine {ties tie_x1 spine_x1 spine_x2 inset} {
+    foreach ty [lrange $ties 1 end] {
+        tie p $tie_x1 $spine_x2 $ty
+        foreach x [list [expr {$spine_x1 + $inset}] [expr {$spine_x2 - $inset}]] {
+            via 1 $x $ty
+            via 2 $x $ty
+        }
+    }
+}

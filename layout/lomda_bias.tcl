@@ -224,13 +224,7 @@ proc build {} {
     tie n [expr {$well_left + 0.5}] [expr {$well_right - 0.5}] [expr {$pmos_y + 5.9}]
 
     # VSS spine, with the ties out to it
-    foreach ty [lrange $ties 1 end] {
-        tie p [expr {$array_x - 0.3}] $spine_x2 $ty
-        foreach x [list [expr {$spine_x1 + 0.5}] [expr {$spine_x2 - 0.5}]] {
-            via 1 $x $ty
-            via 2 $x $ty
-        }
-    }
+    vss_spine $ties [expr {$array_x - 0.3}] $spine_x1 $spine_x2 0.5
     rect metal3 $spine_x1 0 $spine_x2 [expr {$tie_y + 0.6}]
     draw_lines
 
