@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,19 +20,9 @@ STOP = 10.6e-6
 
 def screen_after_ramp(folder, devices, levels, offset_mv):
     """PASS and DONE levels at the end of one power-up screen."""
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "cosim.vvp"
-    if not link.exists():
-        link.symlink_to(screen.ROOT / "build/rtl/lomda_sequencer_cosim.vvp")
-    path = screen.deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=STOP,
-                       measures=())
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                          timeout=1800)
-    (folder / "screen.log").write_text(done.stdout + done.stderr)
-    values = dict(re.findall(r"^(pass_v|done_v)\s*=\s*(\S+)", done.stdout, re.M))
-    if done.returncode or set(values) != {"pass_v", "done_v"}:
-        raise RuntimeError(f"ngspice failed at {offset_mv} mV; see {folder / 'screen.log'}")
-    return float(values["pass_v"]), float(values["done_v"])
+    values = screen.sequence(folder, devices, levels, offset_mv, ("pass_v", "done_v"), supply=SUPPLY,
+                             reset=RESET, stop=STOP, measures=())
+    return values["pass_v"], values["done_v"]
 
 
 def main():

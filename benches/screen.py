@@ -97,26 +97,31 @@ meas tran done_v find v(done) at={stop - 20e-9}
     return path
 
 
-def passes(folder, part, offset_mv):
-    # Each step is a whole screen sequence in a fresh ngspice process, because Icarus runs only
-    # once in an ngspice process. The offset is one threshold shift (delvto) on every device of
-    # INP, which equals a source in series with that gate.
+def sequence(folder, devices, levels, offset_mv, names, **options):
+    """Run one screen sequence and return the measures named, as numbers."""
+    # Each sequence is a fresh ngspice process, because Icarus runs only once in an ngspice
+    # process. The offset is one threshold shift (delvto) on every device of INP, which equals a
+    # source in series with that gate.
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "cosim.vvp"
     if not link.exists():
         link.symlink_to(ROOT / "build/rtl/lomda_sequencer_cosim.vvp")
-    path = deck(folder, *part, offset_mv)
+    path = deck(folder, devices, levels, offset_mv, **options)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "screen.log").write_text(done.stdout + done.stderr)
-    names = ("pass_v", "done_v", "offset_v", "offset_n")
     values = dict(re.findall(rf"^({'|'.join(names)})\s*=\s*(\S+)", done.stdout, re.M))
     if done.returncode or set(values) != set(names):
         raise RuntimeError(f"ngspice failed at {offset_mv} mV; see {folder / 'screen.log'}")
+    return {name: float(value) for name, value in values.items()}
+
+
+def passes(folder, part, offset_mv):
+    values = sequence(folder, *part, offset_mv, ("pass_v", "done_v", "offset_v", "offset_n"))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if float(values["done_v"]) < 0.8 * vdd:
+    if values["done_v"] < 0.8 * vdd:
         raise RuntimeError(f"DONE never rose at {offset_mv} mV; see {folder / 'screen.log'}")
-    total_mv = 1000 * (float(values["offset_v"]) - float(values["offset_n"])) / 3
-    return float(values["pass_v"]) > 0.8 * vdd, total_mv
+    total_mv = 1000 * (values["offset_v"] - values["offset_n"]) / 3
+    return values["pass_v"] > 0.8 * vdd, total_mv
 
 
 def trip(base, part, sign):
