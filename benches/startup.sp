@@ -6,7 +6,7 @@ Lomda startup: 1 us and 10 us supply ramps, and a start with both outputs at VDD
 
 * Three copies run side by side in one transient, each with its own supply.
 * Copy 3 starts at full supply with both outputs held at VDD by the initial condition.
-* Copy 0 sits at full supply too; its operating point is the DC start that the
+* Copy 0 sits at full supply too. Its operating point is the DC start that the
 * others are judged against.
 vdd1 vdd1 0 pwl(0 0 1u {vdd})
 vdd2 vdd2 0 pwl(0 0 10u {vdd})

@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from lomda import post, settling
 
 BAND = 0.010
