@@ -96,6 +96,7 @@ The verdict of that run is SIGNOFF OPEN for `signoff/lomda.toml`, where every ro
 has no bench yet and stands in `signoff/pending`, and SIGNOFF PASS for `signoff/lomda_ota.toml`.
 The four planted faults (a shorted nulling resistor, missing sense bypass capacitors and a floating
 output-stage bias in the layout, and a majority of two in the sequencer) were all caught. The
-pending list also names the parts of the specification that are not built: the Verilog-A model,
-the sequencer's flow, the programmable gain and the dense screen sweep. The crossings outside the
+pending list also names the THD stretch row that is missed at ss_hot, and the parts of the
+specification that are not built: the Verilog-A model, the sequencer's flow, the programmable gain
+and the dense screen sweep. The crossings outside the
 sign-off corners are recorded in `doc/crossings.rst`.
