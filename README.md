@@ -60,7 +60,7 @@ fast as the schematic.
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` on a clean clone, 18.6 minutes on 8 cores)
+The figures below come from one CI run (`bash .ci/run` on a clean clone, 16.6 minutes on 8 cores)
 of this revision. The op-amp core is the extracted layout in every figure; the window comparators,
 the feedback network and the output buffers of the sequencer are schematic, so signoff's own table
 calls these mixed runs schematic. The core-alone gain-bandwidth row comes from
