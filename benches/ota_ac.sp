@@ -4,28 +4,19 @@ Lomda ota_ac: open-loop gain and gain-bandwidth of the op-amp core alone
 .include ../spice/lomda_ota.spice
 .include ../spice/lomda_feedback.spice
 
-* supply and references
-vdd vdd 0 {vdd}
-rvcmo vcmo_s vcmo 100
-vcmo vcmo_s 0 {vdd/2}
-rvcmi vcmi_s vcmi 100
-vcmi vcmi_s 0 0.2
-iref vdd iref 10u
-rten ten_s ten 100
-vten ten_s 0 0
-rtenb tenb_s tenb 100
-vtenb tenb_s 0 {vdd}
+.include normal_mode.inc
 
 * 1 kohm sources at the input common mode
 vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 
-* window threshold currents drawn as in the IP, so the outputs sit where they do there
 xota vdd 0 sump sumn outp outn outp outn vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota
 xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* window threshold currents drawn as in the IP, so the outputs sit where they do there
 rthp outp th_hi 2.7k
 rthn outn th_lo 2.7k
 rtailp vdd tail_hi 10k
