@@ -9,7 +9,7 @@ CONFIG := signoff/lomda.toml
 CONFIGS := signoff/lomda.toml signoff/lomda_ota.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists ota layout extracted rules rtl system test pytest signoff pending plots clean
+.PHONY: all setup netlists ota layout extracted rules rtl system test pytest signoff pending plots screen-sweep clean
 
 all: system
 
@@ -71,14 +71,14 @@ $(COSIM): rtl/lomda_sequencer_cosim.sv rtl/lomda_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s lomda_sequencer_cosim -o $@ $^
 
-system: netlists rtl ota layout extracted
+system: netlists rtl ota layout extracted model
 	signoff sim $(CONFIG) system --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations run whole, and either failing fails the target
-signoff: netlists rtl ota layout extracted
+signoff: netlists rtl ota layout extracted model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -87,12 +87,50 @@ pending:
 
 test: pytest rules signoff pending
 
-# datasheet plots from runs at tt with the core extracted, and the drawn core (needs
-# matplotlib, see doc/requirements.txt)
+# datasheet plots from runs with the core extracted, and the drawn core (needs matplotlib, see
+# doc/requirements.txt). Each bench runs in its own folder under build/plots, so that a signoff
+# sim of the same bench elsewhere does not empty it, and one simulation runs at a time.
+PLOT_RUNS := build/plots
+PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+PLOT_SIM := signoff sim $(CONFIG) -j 1
+
 plots: netlists rtl ota layout extracted
-	for bench in ac thd startup; do signoff sim $(CONFIG) $$bench --corner tt --samples 0 > /dev/null || exit 1; done
-	$(PYTHON) doc/plots/make_plots.py
+	for bench in ac thd startup; do $(PLOT_SIM) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done
+	$(PLOT_SIM) offset --corner tt --out $(PLOT_RUNS)/offset > /dev/null
+	for bench in screen supply noise; do $(PLOT_SIM) $$bench --corner $(PLOT_CORNERS) --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done
+	$(PYTHON) doc/plots/make_plots.py $(PLOT_RUNS)
 	$(PYTHON) doc/plots/layout_png.py build/layout/lomda_ota.gds doc/plots/lomda_ota_layout.png
+
+# results table from the last whole run of both configurations (make signoff), naming that run
+.PHONY: results
+results:
+	@test -n "$(RESULTS_RUN)" || { echo 'make results RESULTS_RUN="CI run of commit abc1234 on DATE" names the run'; exit 1; }
+	$(PYTHON) doc/results_table.py --run "$(RESULTS_RUN)"
+
+# dense sweep of the screen at tt, from the bench's own run, recorded in doc/screen_sweep.rst
+screen-sweep: netlists rtl ota layout extracted
+	mkdir -p build/screen_sweep
+	signoff sim $(CONFIG) screen --corner tt --samples 0 --out build/screen_sweep/run > build/screen_sweep/run.log
+	$(PYTHON) benches/screen_sweep.py build/screen_sweep/run/spec/screen/tt doc/screen_sweep.rst
+
+# sequencer through the stock OpenROAD flow, its slack and its gate-level testbench
+.PHONY: flow
+flow:
+	bash benches/flow.sh
+
+# Verilog-A model of the op-amp and window
+.PHONY: model
+model: build/model/lomda_ota.osdi build/model/lomda_window.osdi
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# long records on the model (THD against frequency and amplitude, a long spectrum), fitted at
+# every corner, with the thd bench on transistors beside them; recorded in doc/model_records.rst
+.PHONY: model-records
+model-records: netlists ota layout extracted model
+	$(PYTHON) -m lomda.model_records
 
 clean:
 	rm -rf build

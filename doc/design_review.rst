@@ -66,9 +66,15 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
      - The 1 % settling time jumps where the step's overshoot crosses 1 %, so the model row fails
        near 71 degrees of phase margin.
      - serious
-     - The differential phase margin stays between 67.9 and 86 degrees over the corners and
-       crossings. The model is not built yet.
-     - model bench, not yet run (listed as pending)
+     - Cf across Rf cancels the pole of the input capacitance, so the closed-loop step of the
+       design is first order and overshoots by less than 0.01 % at every corner. The model has a
+       second pole pair, two signed zeros and a fitted input branch, so it follows the transistors
+       on both sides of the jump. The step is 0.1 V differential, small enough to stay linear.
+     - model bench at every corner (row model_settling). Two recorded steps from copies with Cf at
+       0.597 and 0.572 of its area, where the transistors overshoot by 0.80 % and 1.18 % and settle
+       in 39.3 and 54.9 ns, agree with the model within 0.94 % and 0.11 % (tests/test_model_steps.py).
+       With Cc at 0.9 and 1.1 of its area at tt (``python3 -m lomda.model_steps --miller 0.9 1.1``,
+       outside CI) the model settles within 0.005 % and 0.09 % of the transistors.
    * - R8
      - TEST held high through power-up: the five decisions fall while the outputs are still at a
        rail, and a part with 10 mV of offset passes.

@@ -172,3 +172,24 @@ would have made the 20-sample mismatch row alone take over an hour of CI. The pr
 extraction with the parallel fingers of each device merged, which keeps every net and wiring
 capacitor and simulates as fast as the schematic. A time step of at most 10 ns in the screen's
 transient took another third off.
+
+Model settling 10 to 15 % off the transistors
+---------------------------------------------
+The first model had one second pole and one zero. Fitted to the open-loop gain of the extracted
+core, it left a 10 to 15 % error in the closed-loop 1 % settling time, because the Miller
+compensation's left-half-plane zero and the pair of poles near 250 MHz trade against each other
+around the loop's crossover. The model now has a second pole pair and two signed zeros, and the
+fit settles within 1.5 % of the transistors at every corner.
+
+Model settling 19 to 30 % off on steps near 1 % overshoot
+---------------------------------------------------------
+On copies of the circuit whose step overshoots by 0.8 % and 1.2 % (the feedback capacitors scaled
+to about 0.6 of their area), the model settled 3.7 % and 29.9 % away from the transistors. The 1 %
+settling time jumps by 40 % between the two copies, and the model's overshoot stayed just under
+1 % on the second. Two things were wrong in the fit. The bench counted the common-mode sense
+resistors and their bypass capacitors as load, although they belong to the op-amp, which put the
+model's gain 5 % high with 4 degrees less lag at crossover. And the input admittance was one
+capacitance and one conductance, where the transistors' conductance rises from 2.6 to 107 uS
+between 20 and 300 MHz. The sense sources now sit inside the probes, and each input carries a
+fitted branch (a capacitance through a pole pair and one zero). The two copies now agree within
+0.94 % and 0.11 %, and the corners within 0.11 %.

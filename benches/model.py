@@ -1,0 +1,301 @@
+"""Verilog-A model of lomda_ota, fitted to the transistors at the corner, against them on a closed-loop step."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from lomda import model_fit, netlist, settling, wrdata  # noqa: E402
+
+ROOT = Path.cwd()
+LEVELS = [ROOT / "spice" / f"{name}.spice" for name in ("lomda_ota", "lomda_feedback")]
+
+# Small closed-loop step, 0.1 V differential at the output on a 1 ns edge. We keep it this small
+# because the agreement must rest on the fitted poles, zeros and input admittance alone. At tt with
+# the feedback capacitors at 0.57 of their area, the overshoot of the transistors moves by less than
+# 0.01 % from 0.02 to 0.3 V, while the model's tanh adds 0.07 % at 0.5 V. Its 1 mV band still stays
+# more than ten times above the simulator's tolerance on the outputs.
+STEP_START = 20e-9
+STEP_EDGE = 1e-9
+STEP_OUT = 0.1
+STEP_STOP = 260e-9
+FINAL_WINDOW = 40e-9
+
+# large open-loop step for the slew rate, 0.2 V differential at the inputs
+SLEW_INPUT = 0.2
+SLEW_STOP = 60e-9
+
+# open-loop DC sweep for the swing, differential input at the op-amp
+SWEEP_SPAN = 0.03
+SWEEP_STEP = 0.25e-3
+
+# window bias currents are drawn from VDD, so both decks load the outputs with the feedback
+# network and 2 pF alone
+SUPPLY = """.include {root}/benches/normal_mode.inc
+rthp vdd th_hi 2.7k
+rthn vdd th_lo 2.7k
+rtailp vdd tail_hi 10k
+rtailn vdd tail_lo 10k
+"""
+TRANSISTORS = "xota vdd 0 {inp} {inn} {outp} {outn} {sensep} {sensen} vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota"
+# IREF has no sink in the model, so a resistor holds its node
+MODEL = """nota vdd 0 {inp} {inn} {outp} {outn} vcmo lomda_ota_model
+.model lomda_ota_model lomda_ota {parameters}
+riref iref 0 50k"""
+
+# Open loop for the signal: the inputs reach the network through 1 MH, which closes the loop at DC
+# only, and take the tone and the large step through 1 F. Probes sit between the op-amp's outputs
+# and their loads.
+OPEN = """{supply}
+vin in_s 0 0.2
+rsp in_s inp 1k
+rsn in_s inn 1k
+{amplifier}
+vprobep outp_a outp 0
+vproben outn_a outn 0
+xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
+cloadp outp 0 2p
+cloadn outn 0 2p
+lbreakp sump sumpn 1meg
+lbreakn sumn sumnn 1meg
+cdrivep sump drivep 1
+cdriven sumn driven 1
+vdrivep drivep 0 dc 0 ac 0.5 pwl(0 0 {start} 0 {rise} {half})
+vdriven driven 0 dc 0 ac -0.5 pwl(0 0 {start} 0 {rise} {minus})
+iinjp 0 outp_a dc 0 ac 0
+iinjn 0 outn_a dc 0 ac 0
+
+.control
+op
+print v(sump) v(sumn) v(outp) v(outn)
+ac dec 40 1k 2g
+let gain = (v(outp)-v(outn))/(v(sump)-v(sumn))
+let input = -i(vdrivep)/v(sump)
+let load = i(vprobep)/v(outp)
+alter vdrivep acmag=0
+alter vdriven acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=-0.5
+ac dec 40 1k 2g
+let total = v(outp)/0.5
+set wr_singlescale
+set wr_vecnames
+wrdata open_ac.txt ac1.gain ac1.input ac1.load total
+tran 0.02n {stop} 0 0.02n
+wrdata slew.txt v(outp) v(outn)
+.endc
+"""
+
+# op-amp inputs driven directly at the closed loop's input common mode
+SWEEP = """{supply}
+vin in_s 0 0.2
+rsp in_s inp 1k
+rsn in_s inn 1k
+{amplifier}
+xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
+cloadp outp 0 2p
+cloadn outn 0 2p
+vcommon common 0 {common}
+vdiff diff 0 0
+ep sump common diff 0 0.5
+en sumn common diff 0 -0.5
+
+.control
+dc vdiff {low} {high} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(outp) v(outn)
+.endc
+"""
+
+# The common-mode loop is opened for ac by a source between each output and its sense pin,
+# which drives 200 kohm, so the voltage ratio alone gives the loop gain. The sources sit inside
+# the load probes, because the sense resistors and their bypass capacitors (0.6 pF on each output)
+# belong to the op-amp. Counted as load, they made the model's gain 5 % high and 4 deg short of
+# phase at the loop's crossover once it was fitted.
+SENSE = """vsensep outp_a sensep dc 0 ac 0
+vsensen outn_a sensen dc 0 ac 0"""
+COMMON = """alter vsensep acmag=1
+alter vsensen acmag=1
+ac dec 20 1k 1g
+let common = -(v(outp)+v(outn))/(v(sensep)+v(sensen))
+wrdata common.txt common"""
+
+# Closed loop with the network and 2 pF loads, normal mode. Probes at the op-amp's pins give its
+# gain and admittances under exactly the load of the step.
+CLOSED = """{supply}
+vinp inp_s 0 dc 0.2 ac 0.5 pwl(0 0.2 {start} 0.2 {rise} {high})
+vinn inn_s 0 dc 0.2 ac -0.5 pwl(0 0.2 {start} 0.2 {rise} {low})
+rsp inp_s inp 1k
+rsn inn_s inn 1k
+vprobeip sump sump_a 0
+vprobein sumn sumn_a 0
+{amplifier}
+vprobep outp_a outp 0
+vproben outn_a outn 0
+{sense}
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.control
+op
+print v(sump) v(sumn) v(outp) v(outn)
+set wr_singlescale
+set wr_vecnames
+ac dec 40 1k 2g
+let gain = (v(outp)-v(outn))/(v(sump)-v(sumn))
+let input = i(vprobeip)/v(sump_a)
+let load = i(vprobep)/v(outp)
+wrdata closed_ac.txt gain input load
+alter vinp acmag=0
+alter vinn acmag=0
+{common}
+tran 0.05n {stop} 0 0.05n
+wrdata step.txt v(outp) v(outn)
+.endc
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def header(levels):
+    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}",
+                      *levels,
+                      f".param vdd={os.environ['SIGNOFF_VDD']}"])
+
+
+def run(folder, name, title, body, levels):
+    """One ngspice run in the folder; returns its printed values."""
+    deck = "\n".join([f"* {title}", header(levels), body, ".end", ""])
+    (folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          timeout=900)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return {key.lower(): float(value) for key, value in
+            re.findall(r"^(v\(\w+\))\s*=\s*(\S+)", done.stdout, re.M)}
+
+
+def point(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"no operating point for {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def model_parameters(fit):
+    names = ("gain", "pole1_hz", "pole2_hz", "pole2_q", "zero1_s", "zero2_s", "slew_rate", "offset",
+             "cin", "gin", "cin_branch", "branch_pole_hz", "branch_q", "branch_zero_s", "rout", "swing_high",
+             "swing_low", "cm_gain", "cm_pole_hz")
+    return " ".join(f"{name}={fit[name]:.8g}" for name in names)
+
+
+def closed_step(folder, name, levels, amplifier, sense=""):
+    half = STEP_OUT / 4
+    body = CLOSED.format(supply=SUPPLY.format(root=ROOT), amplifier=amplifier, sense=sense,
+                         common=COMMON if sense else "", start=STEP_START,
+                         rise=STEP_START + STEP_EDGE, high=0.2 + half, low=0.2 - half, stop=STEP_STOP)
+    values = run(folder, name, f"closed-loop step, {name}", body, levels)
+    data = wrdata.read(folder / "step.txt")
+    (folder / "step.txt").rename(folder / f"{name}_step.txt")
+    (folder / "closed_ac.txt").rename(folder / f"{name}_ac.txt")
+    if sense:
+        (folder / "common.txt").rename(folder / f"{name}_common.txt")
+    return values, data
+
+
+def measure_step(data):
+    time = wrdata.scale(data)
+    signal = wrdata.vector(data, "v(outp)") - wrdata.vector(data, "v(outn)")
+    return model_fit.step_response(time, signal, STEP_START, FINAL_WINDOW)
+
+
+def fit_transistors(folder, levels):
+    supply = SUPPLY.format(root=ROOT)
+
+    # open loop: gain, loads, input and output impedance, large step
+    amplifier = TRANSISTORS.format(inp="sump", inn="sumn", outp="outp_a", outn="outn_a", sensep="outp_a",
+                                   sensen="outn_a")
+    body = OPEN.format(supply=supply, amplifier=amplifier, start=STEP_START, rise=STEP_START + STEP_EDGE,
+                       half=SLEW_INPUT / 2, minus=-SLEW_INPUT / 2, stop=SLEW_STOP)
+    run(folder, "open", "open-loop ac and large step, transistors", body, levels)
+    ac = wrdata.read(folder / "open_ac.txt")
+    frequency = wrdata.scale(ac)
+    gain, load = wrdata.vector(ac, "ac1.gain"), wrdata.vector(ac, "ac1.load")
+    admittance, total = wrdata.vector(ac, "ac1.input"), wrdata.vector(ac, "total")
+    slew = wrdata.read(folder / "slew.txt")
+    slew_time = wrdata.scale(slew)
+    slew_signal = wrdata.vector(slew, "v(outp)") - wrdata.vector(slew, "v(outn)")
+
+    # closed loop: offset, common-mode loop, and the small step
+    amplifier = TRANSISTORS.format(inp="sump_a", inn="sumn_a", outp="outp_a", outn="outn_a", sensep="sensep",
+                                   sensen="sensen")
+    values, data = closed_step(folder, "transistors", levels, amplifier, SENSE)
+    closed = wrdata.read(folder / "transistors_ac.txt")
+    sump, sumn, outp, outn = point(values, "v(sump)", "v(sumn)", "v(outp)", "v(outn)")
+    common = wrdata.read(folder / "transistors_common.txt")
+
+    # open-loop DC sweep at the closed loop's input common mode
+    amplifier = TRANSISTORS.format(inp="sump", inn="sumn", outp="outp", outn="outn", sensep="outp",
+                                   sensen="outn")
+    body = SWEEP.format(supply=supply, amplifier=amplifier, common=(sump + sumn) / 2, low=-SWEEP_SPAN,
+                        high=SWEEP_SPAN, step=SWEEP_STEP)
+    run(folder, "sweep", "open-loop DC sweep, transistors", body, levels)
+    sweep = wrdata.read(folder / "sweep.txt")
+
+    fit = model_fit.fit_all(
+        frequency=frequency, gain=gain, load=load, admittance=admittance, total=total,
+        closed_gain=wrdata.vector(closed, "gain"), closed_load=wrdata.vector(closed, "load"),
+        closed_admittance=wrdata.vector(closed, "input"),
+        slew_time=slew_time, slew_signal=slew_signal, slew_start=STEP_START,
+        sweep_outp=wrdata.vector(sweep, "v(outp)"), sweep_outn=wrdata.vector(sweep, "v(outn)"),
+        vdd=float(os.environ["SIGNOFF_VDD"]),
+        input_difference=sump - sumn, output_difference=outp - outn,
+        common_frequency=wrdata.scale(common), common_loop=wrdata.vector(common, "common"))
+    return fit, measure_step(data)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    levels = netlist.missing_levels(text, LEVELS)
+    if "lomda_ota" not in netlist.subcircuits("\n".join([text, *levels])):
+        raise BenchError("the netlist has no lomda_ota")
+
+    fit, transistors = fit_transistors(folder, levels)
+    (folder / "fit.json").write_text(json.dumps(fit, indent=2) + "\n")
+
+    amplifier = MODEL.format(inp="sump_a", inn="sumn_a", outp="outp_a", outn="outn_a", parameters=model_parameters(fit))
+    _, data = closed_step(folder, "model", levels, amplifier)
+    model = measure_step(data)
+
+    error = 100 * abs(model.settle - transistors.settle) / transistors.settle
+    figures = model_fit.figures(fit) | {
+        "settle_transistors_ns": transistors.settle * 1e9,
+        "settle_model_ns": model.settle * 1e9,
+        "overshoot_pct": transistors.overshoot_pct,
+        "overshoot_model_pct": model.overshoot_pct,
+        "settling_error_pct": error,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

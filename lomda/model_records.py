@@ -1,0 +1,619 @@
+"""Long records of the op-amp model: THD against frequency and amplitude, and a long spectrum."""
+
+import argparse
+import concurrent.futures
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from lomda import spectrum, wrdata
+
+CONFIG = "signoff/lomda.toml"
+LIMITS = "signoff/lomda.limits.toml"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+OSDI = ("build/model/lomda_ota.osdi", "build/model/lomda_window.osdi")
+MODEL_SOURCE = "model/lomda_ota.va"
+
+# sweeps, in differential output volts peak to peak
+TONE_HZ = 250e3
+FULL_VPP = 1.0
+FREQUENCIES_HZ = (10e3, 20e3, 50e3, 100e3, 250e3, 500e3, 1e6, 2e6)
+AMPLITUDES_VPP = (0.25, 0.5, 0.75, 1.0, 1.2, 1.4)
+CLOSED_GAIN = 2.0
+
+# record lengths, in cycles of the tone
+SETTLE_CYCLES = 2
+SETTLE_LEAST_S = 2e-6
+MEASURE_CYCLES = 8
+STEPS_PER_CYCLE = 1000
+LONG_CORNER = "tt"
+LONG_CYCLES = 200
+LONG_POINTS_PER_CYCLE = 64
+LONG_STEPS_PER_CYCLE = 2000
+
+# Tolerances far under the signoff runs' reltol of 1e-4, so that the long spectrum's floor, which
+# is the simulator's own error, lies well under the harmonics.
+OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-9 chgtol=1e-18"
+
+NGSPICE_RUNS = 2
+RUN_TIMEOUT_S = 1200
+
+DECK = """* Lomda model record, {title}
+.include {header}
+.include {root}/spice/lomda_feedback.spice
+.include {root}/benches/normal_mode.inc
+.options {options}
+
+* IREF has no sink in the model, so a resistor holds its node
+riref iref 0 50k
+
+vinp inp_s 0 sin(0.2 {source} {frequency})
+vinn inn_s 0 sin(0.2 {minus} {frequency})
+rsp inp_s inp 1k
+rsn inn_s inn 1k
+
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+nota vdd 0 sump sumn outp outn vcmo lomda_ota_model
+.model lomda_ota_model lomda_ota {parameters}
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.save v(outp) v(outn)
+.control
+tran {step} {stop} 0 {step}
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt v(outp) v(outn)
+.endc
+.end
+"""
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+class Corner(NamedTuple):
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    fit: dict
+
+
+class Point(NamedTuple):
+    corner: str
+    frequency_hz: float
+    target_vpp: float
+    vpp: float
+    thd_dbc: float
+    levels_dbc: dict
+
+
+class Spectrum(NamedTuple):
+    frequency_hz: np.ndarray
+    level_dbc: np.ndarray
+    harmonics_dbc: dict
+    floor_dbc: float
+    spur_dbc: float
+    spur_hz: float
+    vpp: float
+    cycles: int
+
+
+# reading the fit and the header
+
+def read_header(path):
+    """Corner name, supply and temperature from the header that signoff wrote for a run."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    text = path.read_text()
+    lines = text.splitlines()
+    name = lines[0].lstrip("*").strip() if lines and lines[0].startswith("*") else ""
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", text, re.M)
+    temp = re.search(r"^\.temp\s+(\S+)\s*$", text, re.M)
+    if not name or not vdd or not temp:
+        raise RecordError(f"{path} names no corner, supply or temperature")
+    if not re.search(r"^\.lib\s", text, re.M):
+        raise RecordError(f"{path} loads no device models")
+    try:
+        return name, float(vdd.group(1)), float(temp.group(1))
+    except ValueError:
+        raise RecordError(f"{path}: supply {vdd.group(1)!r} or temperature {temp.group(1)!r} is not a number") from None
+
+
+def model_parameters(source):
+    """Names of the real parameters that a Verilog-A module declares."""
+    names = re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=", Path(source).read_text(), re.M)
+    if not names:
+        raise RecordError(f"{source} declares no parameter")
+    return names
+
+
+def read_fit(path, parameters):
+    """Fitted model parameters from a fit.json; every parameter of the model must be in it."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    try:
+        fit = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{path} is not JSON: {error}") from None
+    if not isinstance(fit, dict):
+        raise RecordError(f"{path} holds no table of parameters")
+    missing = [name for name in parameters if name not in fit]
+    if missing:
+        raise RecordError(f"{path} lacks {', '.join(missing)}")
+    for name, value in fit.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RecordError(f"{path}: {name} is {value!r}, not a finite number")
+    return {name: float(value) for name, value in fit.items()}
+
+
+def read_corner(folder, parameters):
+    """A corner of the model bench's run: its header and its fit, which must agree on the supply."""
+    folder = Path(folder)
+    name, vdd, temp = read_header(folder / "header.spice")
+    fit = read_fit(folder / "fit.json", parameters)
+    if "vdd" in fit and abs(fit["vdd"] - vdd) > 1e-9:
+        raise RecordError(f"{folder}: the fit was made at {fit['vdd']} V and the header says {vdd} V")
+    return Corner(name, vdd, temp, folder / "header.spice", fit)
+
+
+def read_values(path, row):
+    """Figures of one row in a signoff values.csv, by corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise RecordError(f"{path} has no row, where and value columns")
+        found = {}
+        for line in reader:
+            if line["row"] != row:
+                continue
+            try:
+                found[line["where"]] = float(line["value"])
+            except (TypeError, ValueError):
+                raise RecordError(f"{path}: {row} at {line['where']} is {line['value']!r}") from None
+    return found
+
+
+def thd_limits(path):
+    """The specification's THD limit and stretch limit from the locked limits file."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return float(rows["thd"]["max"]), float(rows["thd_stretch"]["max"])
+    except KeyError as error:
+        raise RecordError(f"{path} has no THD row with a max ({error})") from None
+
+
+# decks and runs
+
+def start_file(folder, root):
+    """ngspice start-up file with the kit's compiled device models and the project's model."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    models = sorted(kit.glob("*.osdi"))
+    if not models:
+        raise RecordError(f"no compiled device models in {kit}")
+    own = [Path(root) / path for path in OSDI]
+    for path in own:
+        if not path.is_file():
+            raise RecordError(f"{path} is missing; run make model")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             *(f"osdi {path.resolve()}" for path in [*models, *own])]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def settle_cycles(frequency):
+    return max(SETTLE_CYCLES, math.ceil(SETTLE_LEAST_S * frequency))
+
+
+def deck(corner, parameters, root, frequency, vpp, cycles, steps_per_cycle, title):
+    period = 1 / frequency
+    source = vpp / CLOSED_GAIN / 4
+    values = " ".join(f"{name}={corner.fit[name]:.10g}" for name in parameters)
+    return DECK.format(title=title, header=corner.header.resolve(), root=root, options=OPTIONS,
+                       source=f"{source:.10g}", minus=f"{-source:.10g}", frequency=f"{frequency:.10g}",
+                       parameters=values, step=f"{period / steps_per_cycle:.6g}",
+                       stop=f"{(settle_cycles(frequency) + cycles) * period:.10g}")
+
+
+def run(folder, text):
+    """One ngspice run in its own folder; returns the differential output against time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "record.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "record.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RecordError(f"ngspice ran past {RUN_TIMEOUT_S} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "record.log").write_text(log)
+    if done.returncode or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", log):
+        raise RecordError(f"ngspice failed; see {folder / 'record.log'}")
+    data = wrdata.read(folder / "record.txt")
+    return wrdata.scale(data), wrdata.vector(data, "v(outp)") - wrdata.vector(data, "v(outn)")
+
+
+def measure(corner, frequency, target, time_s, signal, cycles):
+    result = spectrum.thd(time_s, signal, frequency, cycles)
+    if not math.isfinite(result.thd_dbc):
+        raise RecordError(f"THD at {corner}, {frequency:g} Hz and {target} Vpp is not a number")
+    return Point(corner, frequency, target, 2 * result.amplitude, result.thd_dbc, result.levels_dbc)
+
+
+def long_spectrum(time_s, signal, frequency, cycles, points_per_cycle, harmonics=9):
+    """Coherent spectrum over the last cycles, in dBc per bin, with its harmonics and its floor."""
+    stop = float(time_s[-1])
+    _, uniform = spectrum.resample(time_s, signal, stop - cycles / frequency, stop, cycles * points_per_cycle)
+    magnitude = np.abs(np.fft.rfft(uniform - uniform.mean())) / uniform.size
+    fundamental = magnitude[cycles]
+    if fundamental < 1e-9:
+        raise RecordError("no signal at the tone frequency")
+    level = 20 * np.log10(np.maximum(magnitude, 1e-300) / fundamental)
+    bins = np.arange(magnitude.size)
+    tones = (bins % cycles == 0)
+    harmonic_levels = {h: float(level[h * cycles]) for h in range(2, harmonics + 1) if h * cycles < magnitude.size}
+
+    # The floor is the median of every bin that holds no harmonic and no DC.
+    others = ~tones & (bins > 0)
+    if np.count_nonzero(others) < 10:
+        raise RecordError("too few bins between the harmonics for a floor")
+    spur = int(np.flatnonzero(others)[np.argmax(level[others])])
+    return Spectrum(bins * frequency / cycles, level, harmonic_levels, float(np.median(level[others])),
+                    float(level[spur]), spur * frequency / cycles, 4 * fundamental, cycles)
+
+
+class Job(NamedTuple):
+    kind: str
+    corner: Corner
+    frequency: float
+    vpp: float
+
+
+def simulate(job, parameters, root, work):
+    if job.kind == "long":
+        cycles, steps, points = LONG_CYCLES, LONG_STEPS_PER_CYCLE, LONG_POINTS_PER_CYCLE
+    else:
+        cycles, steps = MEASURE_CYCLES, STEPS_PER_CYCLE
+    label = f"{job.frequency / 1e3:g}khz_{job.vpp:g}vpp"
+    folder = work / job.corner.name / f"{job.kind}_{label}"
+    title = f"{job.kind}, {job.corner.name}, {job.frequency / 1e3:g} kHz, {job.vpp:g} Vpp differential output"
+    text = deck(job.corner, parameters, root, job.frequency, job.vpp, cycles, steps, title)
+    started = time.monotonic()
+    time_s, signal = run(folder, text)
+    elapsed = time.monotonic() - started
+    if job.kind == "long":
+        return long_spectrum(time_s, signal, job.frequency, cycles, points), elapsed
+    return measure(job.corner.name, job.frequency, job.vpp, time_s, signal, cycles), elapsed
+
+
+# signoff runs of the transistors
+
+def signoff_sim(bench, out, log):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+               "--out", str(out), "-j", "1"]
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, text=True)
+    return done.returncode
+
+
+# document and plots
+
+def dbc(value):
+    return "not run" if value is None else f"{value:.1f}"
+
+
+def list_table(header, rows, indent="   "):
+    lines = [".. list-table::", f"{indent}:header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"{indent}* - {row[0]}")
+        lines += [f"{indent}  - {cell}" for cell in row[1:]]
+    return lines
+
+
+def status(value, limit, stretch):
+    if value is None:
+        return "not run"
+    if value > limit:
+        return "missed"
+    if value > stretch:
+        return "met, stretch missed"
+    return "met, stretch met"
+
+
+def parameter_rows(corners, settling):
+    fields = [("Gain (dB)", lambda fit: f"{20 * math.log10(fit['gain']):.1f}"),
+              ("Dominant pole (kHz)", lambda fit: f"{fit['pole1_hz'] / 1e3:.1f}"),
+              ("Second pole pair (MHz)", lambda fit: f"{fit['pole2_hz'] / 1e6:.0f}"),
+              ("Slew rate (V/us)", lambda fit: f"{fit['slew_rate'] / 1e6:.1f}"),
+              ("Output range, each side (V)", lambda fit: f"{fit['swing_low']:.3f} to {fit['vdd'] - fit['swing_high']:.3f}"),
+              ("Output resistance (ohm)", lambda fit: f"{fit['rout']:.0f}")]
+    rows = [[label, *(show(corner.fit | {"vdd": corner.vdd}) for corner in corners)] for label, show in fields]
+    rows.append(["Settling time against the transistors (%)",
+                 *(f"{settling[corner.name]:.2f}" if corner.name in settling else "not read" for corner in corners)])
+    return rows
+
+
+def document(corners, settling, points, long, transistors, limits, fit_run, thd_run, elapsed_s, failed=None):
+    limit, stretch = limits
+    names = [corner.name for corner in corners]
+    by_key = {(point.corner, point.frequency_hz, point.target_vpp): point for point in points}
+    lines = [
+        "Model records",
+        "=============",
+        "",
+        "Generated by ``make model-records``, which runs ``python3 -m lomda.model_records``. Every figure on",
+        "this page but the transistors' column of the comparison comes from the Verilog-A model of lomda_ota,",
+        "with the parameters that the model bench fitted at each corner to the extracted core in the run",
+        f"``{fit_run}`` (its ``spec/model/CORNER/fit.json``).",
+        "The model sits in place of lomda_ota in the kit's feedback network (``spice/lomda_feedback.spice``)",
+        "at the same corner, with 1 kohm sources at a 0.2 V input common mode, VCMO at half the supply,",
+        "the test switches off and 2 pF on each output. THD is taken as the thd bench takes it, by a coherent",
+        f"FFT of the differential output over the last {MEASURE_CYCLES} whole cycles of the tone after settling, up to the",
+        "ninth harmonic.",
+        "",
+        "The model's only nonlinearities are the smooth limit of each output to its swing, x / (1 + x^6)^(1/6),",
+        "and the tanh slew limit of its first stage. A clamp holds the dominant node within twice the output",
+        "range, far beyond any of these records. The THD is that of the two limits under the loop",
+        "gain of the fit, together with the kit's own resistors, capacitors and switches of the feedback",
+        "network, which are simulated at the corner. The weak nonlinearity of the op-amp's transistors is",
+        "not in it. These records show where the swing and slew limits take over, and the design's THD is",
+        "the thd bench's on transistors.",
+        "",
+        "Fitted parameters",
+        "-----------------",
+        "",
+        "The last row is the model bench's own agreement figure, the difference of the closed-loop 1 %",
+        "settling time between the model and the transistors.",
+        "",
+        *list_table(["Parameter", *names], parameter_rows(corners, settling)),
+        "",
+        "THD at 1 Vpp and 250 kHz",
+        "------------------------",
+        "",
+        f"The specification's limit is {limit:g} dBc at 1 Vpp differential output and 250 kHz, and its",
+        f"stretch limit {stretch:g} dBc. The transistors' figure is the thd bench's own, on the whole",
+        "circuit with the op-amp core extracted (signoff's table calls the run schematic, because the",
+    ]
+    if thd_run:
+        lines.append(f"window stays schematic), from the run ``{thd_run}``.")
+    else:
+        lines.append("window stays schematic). The comparison with the transistors was not run.")
+    rows = []
+    for name in names:
+        point = by_key[(name, TONE_HZ, FULL_VPP)]
+        theirs = transistors.get(name)
+        rows.append([name, dbc(point.thd_dbc), status(point.thd_dbc, limit, stretch),
+                     dbc(theirs) if theirs is not None else "not run", status(theirs, limit, stretch)])
+    lines += ["", *list_table(["Corner", "Model (dBc)", "Model status", "Transistors (dBc)", "Transistors status"],
+                              rows), ""]
+    compared = [by_key[(name, TONE_HZ, FULL_VPP)].thd_dbc - transistors[name] for name in names if name in transistors]
+    if compared:
+        side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else "lower and higher"
+        lines += [f"The model reads {side} than the transistors, by {min(map(abs, compared)):.1f} to "
+                  f"{max(map(abs, compared)):.1f} dB over the {len(compared)} corners compared.", ""]
+
+    for bench, code in (failed or {}).items():
+        lines += [f"The signoff run of the {bench} bench ended with status {code}, so its figures above may",
+                  "belong to a run that missed a row or failed in part. Its log is beside that run.", ""]
+
+    misses = [point for point in points if point.thd_dbc > limit]
+    lines += ["Missed limits", "-------------", ""]
+    if misses:
+        lines.append(f"These points of the sweeps read worse than the specification's {limit:g} dBc. The limit")
+        lines.append("applies at 1 Vpp and 250 kHz alone, and the other points are shown against it for scale.")
+        lines += ["", *list_table(["Corner", "Frequency (kHz)", "Output (Vpp)", "THD (dBc)"],
+                                  [[point.corner, f"{point.frequency_hz / 1e3:g}", f"{point.target_vpp:g}",
+                                    dbc(point.thd_dbc)] for point in misses]), ""]
+    else:
+        lines += [f"No point of either sweep reads worse than the specification's {limit:g} dBc.", ""]
+
+    lines += ["THD against frequency", "---------------------", "",
+              "At 1 Vpp differential output (dBc).", ""]
+    rows = [[f"{frequency / 1e3:g}", *(dbc(by_key[(name, frequency, FULL_VPP)].thd_dbc) for name in names)]
+            for frequency in FREQUENCIES_HZ]
+    lines += [*list_table(["Frequency (kHz)", *names], rows), "",
+              ".. image:: plots/model_thd_frequency.png", ""]
+
+    lines += ["THD against amplitude", "---------------------", "",
+              "At 250 kHz (dBc). The output column is the target, set by the source amplitude through the",
+              "nominal gain of 2.", ""]
+    rows = [[f"{vpp:g}", *(dbc(by_key[(name, TONE_HZ, vpp)].thd_dbc) for name in names)] for vpp in AMPLITUDES_VPP]
+    lines += [*list_table(["Output (Vpp)", *names], rows), "",
+              ".. image:: plots/model_thd_amplitude.png", ""]
+
+    harmonic_rows = [[f"{h}", dbc(level)] for h, level in long.harmonics_dbc.items()]
+    lines += [
+        "Long spectrum",
+        "-------------",
+        "",
+        f"A tone of 250 kHz at 1 Vpp at {LONG_CORNER}, {long.cycles} whole cycles after settling, sampled coherently at",
+        f"{LONG_POINTS_PER_CYCLE} points a cycle with no window, so each harmonic falls in one bin. The floor is the median of",
+        "every bin that holds no harmonic. It is the simulator's own error (the transient's time steps and",
+        "the resampling onto a uniform grid), since ngspice's devices are silent in transient. A harmonic",
+        "near the floor is not resolved. The skirt around the tone is what is left of the start-up transient.",
+        "",
+        *list_table(["Harmonic", "Level (dBc)"], harmonic_rows),
+        "",
+        f"The floor is {long.floor_dbc:.1f} dBc a bin, and the highest bin between the harmonics is",
+        f"{long.spur_dbc:.1f} dBc at {long.spur_hz / 1e3:.2f} kHz. The measured output is {long.vpp:.3f} Vpp.",
+        "",
+        ".. image:: plots/model_spectrum.png",
+        "",
+        f"The whole target took {elapsed_s / 60:.1f} minutes.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def plots(corners, points, long, limits, folder, fit_run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    limit, stretch = limits
+    by_key = {(point.corner, point.frequency_hz, point.target_vpp): point for point in points}
+    names = [corner.name for corner in corners]
+    folder.mkdir(parents=True, exist_ok=True)
+    subtitle = f"model, with the parameters fitted at each corner in {fit_run}"
+
+    def limit_lines(axes):
+        axes.axhline(limit, color="black", linewidth=1, label=f"limit {limit:g} dBc")
+        axes.axhline(stretch, color="black", linewidth=1, linestyle="--", label=f"stretch {stretch:g} dBc")
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for name in names:
+        axes.semilogx([f / 1e3 for f in FREQUENCIES_HZ], [by_key[(name, f, FULL_VPP)].thd_dbc for f in FREQUENCIES_HZ],
+                      marker="o", markersize=3, label=name)
+    limit_lines(axes)
+    axes.set_xlabel("Frequency (kHz)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title(f"THD at 1 Vpp against frequency\n{subtitle}", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(folder / "model_thd_frequency.png", dpi=90)
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for name in names:
+        axes.plot(AMPLITUDES_VPP, [by_key[(name, TONE_HZ, vpp)].thd_dbc for vpp in AMPLITUDES_VPP],
+                  marker="o", markersize=3, label=name)
+    limit_lines(axes)
+    axes.set_xlabel("Differential output (Vpp)")
+    axes.set_ylabel("THD (dBc)")
+    axes.set_title(f"THD at 250 kHz against amplitude\n{subtitle}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(folder / "model_thd_amplitude.png", dpi=90)
+    plt.close(figure)
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    axes.plot(long.frequency_hz[1:] / 1e6, long.level_dbc[1:], linewidth=0.6)
+    axes.axhline(long.floor_dbc, color="grey", linestyle=":", linewidth=1, label=f"floor {long.floor_dbc:.0f} dBc")
+    axes.set_xlabel("Frequency (MHz)")
+    axes.set_ylabel("Level (dBc per bin)")
+    axes.set_title(f"Spectrum at 250 kHz and 1 Vpp, {long.cycles} cycles\n"
+                   f"model, with the parameters fitted at {LONG_CORNER} in {fit_run}", fontsize=9)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(folder / "model_spectrum.png", dpi=90)
+    plt.close(figure)
+
+
+# main
+
+def jobs(corners):
+    found = []
+    for corner in corners:
+        for frequency in FREQUENCIES_HZ:
+            found.append(Job("frequency", corner, frequency, FULL_VPP))
+        for vpp in AMPLITUDES_VPP:
+            if vpp != FULL_VPP:
+                found.append(Job("amplitude", corner, TONE_HZ, vpp))
+    long_corner = next(corner for corner in corners if corner.name == LONG_CORNER)
+    return [Job("long", long_corner, TONE_HZ, FULL_VPP), *found]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lomda.model_records")
+    parser.add_argument("--work", type=Path, default=Path("build/model_records"))
+    parser.add_argument("--doc", type=Path, default=Path("doc/model_records.rst"))
+    parser.add_argument("--plots", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--fit-run", type=Path, help="an earlier model bench run to read in place of a new one")
+    parser.add_argument("--thd-run", type=Path, help="an earlier thd bench run to read in place of a new one")
+    parser.add_argument("--no-thd", action="store_true", help="leave out the transistors' thd bench")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    root = Path.cwd().resolve()
+    limits = thd_limits(LIMITS)
+    parameters = model_parameters(MODEL_SOURCE)
+    args.work.mkdir(parents=True, exist_ok=True)
+
+    # The fit and the thd bench run side by side, one simulation each.
+    fit_run = args.fit_run or args.work / "fit"
+    thd_run = None if args.no_thd else (args.thd_run or args.work / "thd")
+    # A run that ends non-zero but leaves every figure may only have missed a row, so its records
+    # are still written and the target fails after them.
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = {}
+        if not args.fit_run:
+            runs["model"] = pool.submit(signoff_sim, "model", fit_run, args.work / "fit.log")
+        if thd_run and not args.thd_run:
+            runs["thd"] = pool.submit(signoff_sim, "thd", thd_run, args.work / "thd.log")
+        ended = {bench: future.result() for bench, future in runs.items()}
+    failed = {bench: code for bench, code in ended.items() if code}
+    for bench, code in failed.items():
+        print(f"model_records: signoff sim of the {bench} bench ended with status {code}", file=sys.stderr)
+
+    corners = [read_corner(fit_run / "spec" / "model" / name, parameters) for name in CORNERS]
+    for name, corner in zip(CORNERS, corners):
+        if corner.name != name:
+            raise RecordError(f"the header of {name} names the corner {corner.name}")
+    settling = read_values(fit_run / "spec" / "values.csv", "model_settling")
+    missing = [name for name in CORNERS if name not in settling]
+    if missing:
+        raise RecordError(f"the model bench run has no settling figure at {', '.join(missing)}")
+    transistors = {}
+    if thd_run:
+        transistors = read_values(thd_run / "spec" / "values.csv", "thd")
+        missing = [name for name in CORNERS if name not in transistors]
+        if missing:
+            raise RecordError(f"the thd run has no figure at {', '.join(missing)}")
+
+    # model runs, two at a time
+    start_file(args.work / "init", root)
+    os.environ["SPICE_USERINIT_DIR"] = str((args.work / "init").resolve())
+    work = args.work / "runs"
+    points, long = [], None
+    with concurrent.futures.ThreadPoolExecutor(NGSPICE_RUNS) as pool:
+        futures = {pool.submit(simulate, job, parameters, root, work): job for job in jobs(corners)}
+        failures = []
+        for future in concurrent.futures.as_completed(futures):
+            job = futures[future]
+            try:
+                result, elapsed = future.result()
+            except (RecordError, ValueError, OSError) as error:
+                failures.append(f"{job.corner.name} {job.kind} {job.frequency:g} Hz {job.vpp:g} Vpp: {error}")
+                continue
+            if job.kind == "long":
+                long = result
+                print(f"long spectrum {job.corner.name}: floor {result.floor_dbc:.1f} dBc ({elapsed:.0f} s)")
+            else:
+                points.append(result)
+                print(f"{result.corner} {result.frequency_hz / 1e3:g} kHz {result.target_vpp:g} Vpp: "
+                      f"THD {result.thd_dbc:.1f} dBc ({elapsed:.0f} s)")
+    if failures:
+        raise RecordError("model runs failed:\n  " + "\n  ".join(failures))
+
+    elapsed = time.monotonic() - started
+    plots(corners, points, long, limits, args.plots, fit_run)
+    args.doc.write_text(document(corners, settling, points, long, transistors, limits, fit_run,
+                                 thd_run if thd_run else None, elapsed, failed))
+    print(f"model records: {len(points)} points, written to {args.doc}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, ValueError, KeyError, OSError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,202 @@
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lomda import model_records
+from lomda.model_records import Corner, Point, RecordError, Spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+# The parameters of the model when the fit case was taken. The model gains parameters as the fit
+# grows, so the cases do not read the live source.
+PARAMETERS = ("gain", "pole1_hz", "pole2_hz", "pole2_q", "zero1_s", "zero2_s", "slew_rate", "offset", "cin",
+              "gin", "rout", "swing_high", "swing_low", "cm_gain", "cm_pole_hz")
+
+
+def corner_folder(tmp_path, fit="model_records_fit.json", header="model_records_header.spice"):
+    folder = tmp_path / "ss_hot"
+    folder.mkdir()
+    shutil.copy(CASES / header, folder / "header.spice")
+    shutil.copy(CASES / fit, folder / "fit.json")
+    return folder
+
+
+# header and fit
+
+def test_header_gives_corner_supply_and_temperature():
+    assert model_records.read_header(CASES / "model_records_header.spice") == ("ss_hot", 1.08, 85.0)
+
+
+@pytest.mark.parametrize("drop", [".temp", ".param vdd", "* ss_hot", ".lib"])
+def test_header_without_a_setting_fails(tmp_path, drop):
+    text = (CASES / "model_records_header.spice").read_text()
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n")
+    with pytest.raises(RecordError):
+        model_records.read_header(path)
+
+
+def test_missing_header_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        model_records.read_header(tmp_path / "header.spice")
+
+
+def test_model_source_declares_the_swing_and_slew():
+    names = model_records.model_parameters(ROOT / model_records.MODEL_SOURCE)
+    assert {"gain", "slew_rate", "swing_high", "swing_low", "rout"} <= set(names)
+
+
+def test_module_without_parameters_fails(tmp_path):
+    path = tmp_path / "empty.va"
+    path.write_text("module empty(a);\n    inout a;\nendmodule\n")
+    with pytest.raises(RecordError, match="no parameter"):
+        model_records.model_parameters(path)
+
+
+def test_fit_reads_every_parameter():
+    fit = model_records.read_fit(CASES / "model_records_fit.json", PARAMETERS)
+    assert fit["gain"] == pytest.approx(1467.7)
+    assert fit["swing_low"] == pytest.approx(0.0971)
+
+
+def test_garbled_fit_fails():
+    with pytest.raises(RecordError, match="not JSON"):
+        model_records.read_fit(CASES / "model_records_truncated.json", PARAMETERS)
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        model_records.read_fit(tmp_path / "fit.json", PARAMETERS)
+
+
+def test_fit_without_a_parameter_fails(tmp_path):
+    fit = json.loads((CASES / "model_records_fit.json").read_text())
+    del fit["slew_rate"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(fit))
+    with pytest.raises(RecordError, match="slew_rate"):
+        model_records.read_fit(path, PARAMETERS)
+
+
+@pytest.mark.parametrize("value", ["NaN", "null", '"fast"', "true"])
+def test_fit_with_a_value_that_is_no_number_fails(tmp_path, value):
+    text = (CASES / "model_records_fit.json").read_text().replace('"rout": 459.7', f'"rout": {value}')
+    path = tmp_path / "fit.json"
+    path.write_text(text)
+    with pytest.raises(RecordError, match="rout"):
+        model_records.read_fit(path, PARAMETERS)
+
+
+def test_corner_joins_header_and_fit(tmp_path):
+    corner = model_records.read_corner(corner_folder(tmp_path), PARAMETERS)
+    assert (corner.name, corner.vdd, corner.temp) == ("ss_hot", 1.08, 85.0)
+    assert corner.fit["rout"] == pytest.approx(459.7)
+
+
+def test_fit_at_another_supply_fails(tmp_path):
+    folder = corner_folder(tmp_path)
+    fit = json.loads((folder / "fit.json").read_text()) | {"vdd": 1.2}
+    (folder / "fit.json").write_text(json.dumps(fit))
+    with pytest.raises(RecordError, match="1.2 V"):
+        model_records.read_corner(folder, PARAMETERS)
+
+
+# signoff tables and limits
+
+def test_values_by_corner():
+    assert model_records.read_values(CASES / "model_records_values.csv", "thd") == {"tt": -88.5549, "ss_hot": -73.2}
+
+
+def test_values_with_a_word_for_a_figure_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((CASES / "model_records_values.csv").read_text().replace("-73.2,dBc", "failed,dBc", 1))
+    with pytest.raises(RecordError, match="ss_hot"):
+        model_records.read_values(path, "thd")
+
+
+def test_limits_are_the_specification_rows():
+    assert model_records.thd_limits(ROOT / model_records.LIMITS) == (-70.0, -76.0)
+
+
+# spectrum
+
+def test_long_spectrum_finds_a_known_harmonic():
+    f0, cycles = 250e3, 40
+    time = np.linspace(0, (cycles + 2) / f0, (cycles + 2) * 500 + 1)
+    phase = 2 * np.pi * f0 * time
+    signal = 0.5 * np.sin(phase) + 0.5 * 10 ** (-80 / 20) * np.sin(3 * phase + 0.3)
+    result = model_records.long_spectrum(time, signal, f0, cycles, 64)
+    assert result.harmonics_dbc[3] == pytest.approx(-80, abs=0.01)
+    assert result.harmonics_dbc[2] < -150
+    assert result.floor_dbc < -150
+    assert result.vpp == pytest.approx(1.0, rel=1e-6)
+
+
+# document
+
+def corner(name):
+    fit = json.loads((CASES / "model_records_fit.json").read_text())
+    return Corner(name, 1.08, 85.0, Path("header.spice"), fit)
+
+
+def points(names, thd):
+    found = []
+    for name in names:
+        for frequency in model_records.FREQUENCIES_HZ:
+            found.append(Point(name, frequency, 1.0, 1.0, thd(name, frequency, 1.0), {3: -90.0}))
+        for vpp in model_records.AMPLITUDES_VPP:
+            if vpp != 1.0:
+                found.append(Point(name, model_records.TONE_HZ, vpp, vpp, thd(name, model_records.TONE_HZ, vpp), {}))
+    return found
+
+
+LONG = Spectrum(np.arange(4.0), np.zeros(4), {2: -180.0, 3: -94.5}, -211.8, -154.5, 251.25e3, 1.0, 200)
+
+
+def test_document_lists_misses_and_the_comparison():
+    names = ["tt", "ss_hot"]
+    records = points(names, lambda name, f, vpp: -65.0 if (name, vpp) == ("ss_hot", 1.4) else -90.0)
+    text = model_records.document([corner(name) for name in names], {"tt": 0.88}, records, LONG,
+                                  {"tt": -88.6, "ss_hot": -73.2}, (-70.0, -76.0), Path("fit"), Path("thd"), 600)
+    assert "   * - ss_hot\n     - 250\n     - 1.4\n     - -65.0" in text
+    assert "   * - ss_hot\n     - -90.0\n     - met, stretch met\n     - -73.2\n     - met, stretch missed" in text
+    assert "not read" in text
+    assert "``fit``" in text and "``thd``" in text
+    assert "-94.5" in text and "-211.8" in text
+
+
+def test_document_without_transistors_says_so():
+    records = points(["tt"], lambda name, f, vpp: -90.0)
+    text = model_records.document([corner("tt")], {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
+    assert "was not run" in text
+    assert "     - not run\n     - not run" in text
+    assert "No point of either sweep" in text
+
+
+def test_document_with_a_point_missing_fails():
+    records = [point for point in points(["tt"], lambda name, f, vpp: -90.0) if point.frequency_hz != 2e6]
+    with pytest.raises(KeyError):
+        model_records.document([corner("tt")], {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
+
+
+def test_document_names_a_failed_signoff_run():
+    records = points(["tt"], lambda name, f, vpp: -90.0)
+    text = model_records.document([corner("tt")], {}, records, LONG, {"tt": -88.6}, (-70.0, -76.0), Path("fit"),
+                                  Path("thd"), 60, {"thd": 1})
+    assert "thd bench ended with status 1" in text
+
+
+# whole command
+
+def test_run_without_its_fit_fails_before_simulating(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    fit_run = tmp_path / "fit"
+    (fit_run / "spec" / "model").mkdir(parents=True)
+    with pytest.raises(RecordError, match="tt/header.spice is missing"):
+        model_records.main(["--work", str(tmp_path / "work"), "--doc", str(tmp_path / "records.rst"),
+                            "--plots", str(tmp_path / "plots"), "--fit-run", str(fit_run), "--no-thd"])
+    assert not (tmp_path / "records.rst").exists()
+    assert not (tmp_path / "work" / "runs").exists()

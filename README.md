@@ -29,7 +29,18 @@ SPICE in `spice/`, the sequencer is `rtl/lomda_sequencer.sv`, and the benches ar
 decks and short Python commands in `benches/` with their measurement code in `lomda/`. The op-amp
 core lomda_ota (bias, input stage, output stages and common-mode feedback) is drawn in Magic by the
 Tcl scripts in `layout/`, one a leaf and one that places and wires them. The window and the
-feedback network stay schematic. The datasheet is `doc/datasheet.rst`.
+feedback network stay schematic. The op-amp and the window also have a Verilog-A model in `model/`,
+and the sequencer goes through the kit's stock OpenROAD flow with the configuration in `flow/`. The
+datasheet is `doc/datasheet.rst`.
+
+Every figure comes from one of three views:
+
+- **schematic**: the xschem leaves with the kit's junction areas and estimated wire loads, and the
+  SPICE levels above them.
+- **extracted**: lomda_ota as drawn, extracted by Magic, with the parallel fingers of each device
+  merged into one.
+- **model**: the Verilog-A model, with parameters that the model bench fits to the extracted core
+  at each corner.
 
 ![lomda_ota as drawn, 232 x 140 um](doc/plots/lomda_ota_layout.png)
 
@@ -40,12 +51,23 @@ make setup     # packages for a fresh machine (apt and pip, as root)
 make           # build from source and run the main job, the system bench at tt
 ```
 
-`make` netlists the schematics, builds the sequencer for ngspice's d_cosim, draws and extracts the
-core, and runs the whole IP at tt: a 250 kHz tone through the amplifier and then the offset screen.
-It prints the closed-loop gain, PASS and DONE. `make test` is the test command, and CI
-(`bash .ci/run`) runs it: the Python tests, our own measurement of the layout rules LU.b and the
-wide-metal spacing (`layout/rules.py`), `signoff run` on both configurations in `signoff/`, and then
-the list of open items in `signoff/pending`.
+`make` netlists the schematics, builds the sequencer for ngspice's d_cosim, compiles the Verilog-A
+model, draws and extracts the core, and runs the whole IP at tt: a 250 kHz tone through the
+amplifier and then the offset screen. It prints the closed-loop gain, PASS and DONE. `make test`
+is the test command, and CI (`bash .ci/run`) runs it: the Python tests, our own measurement of the
+layout rules LU.b and the wide-metal spacing (`layout/rules.py`), `signoff run` on both
+configurations in `signoff/`, and then the list of open items in `signoff/pending`. The sign-off
+run includes the model bench at every corner and the sequencer's stock OpenROAD flow
+(`flow/run.sh`, about 90 s).
+
+Records too long for CI are make targets, and each writes its results into `doc/`:
+
+```
+make plots           # the datasheet's plots from runs of the extracted core (about 15 minutes)
+make model-records   # THD against frequency and amplitude on the model, doc/model_records.rst
+make screen-sweep    # the screen at every 0.25 mV of offset at tt, doc/screen_sweep.rst
+make results RESULTS_RUN="..."   # doc/results.rst from the last whole signoff run
+```
 
 The project needs the sign-off command `signoff`, which is installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
