@@ -94,7 +94,7 @@ PLOT_RUNS := build/plots
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 PLOT_SIM := signoff sim $(CONFIG) -j 1
 
-plots: netlists rtl ota layout extracted
+plots: netlists rtl ota layout extracted model-records
 	for bench in ac thd startup; do $(PLOT_SIM) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done
 	$(PLOT_SIM) offset --corner tt --out $(PLOT_RUNS)/offset > /dev/null
 	for bench in screen supply noise; do $(PLOT_SIM) $$bench --corner $(PLOT_CORNERS) --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done

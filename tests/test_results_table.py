@@ -67,7 +67,7 @@ def test_views_follow_the_benches(tmp_path):
     # thd's deck includes the level that holds the core but instantiates only the window
     assert rows["``thd_stretch`` (dBc)"][4] == "schematic"
     assert rows["``supply_current`` (mA)"][4] == "extracted core, other blocks schematic"
-    assert rows["``model_settling`` (%)"][4] == "model"
+    assert rows["``model_settling`` (%)"][4] == "model, fitted to the extracted core"
     assert rows["``logic_bench``"][4] == "RTL"
 
 

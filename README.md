@@ -63,7 +63,7 @@ run includes the model bench at every corner and the sequencer's stock OpenROAD 
 Records too long for CI are make targets, and each writes its results into `doc/`:
 
 ```
-make plots           # the datasheet's plots from runs of the extracted core (about 15 minutes)
+make plots           # every plot of the datasheet from runs, model records included (about 20 minutes)
 make model-records   # THD against frequency and amplitude on the model, doc/model_records.rst
 make screen-sweep    # the screen at every 0.25 mV of offset at tt, doc/screen_sweep.rst
 make results RESULTS_RUN="..."   # doc/results.rst from the last whole signoff run
@@ -82,43 +82,48 @@ fast as the schematic.
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` on a clean clone, 16.6 minutes on 8 cores)
-of this revision. The op-amp core is the extracted layout in every figure; the window comparators,
-the feedback network and the output buffers of the sequencer are schematic, so signoff's own table
-calls these mixed runs schematic. The core-alone gain-bandwidth row comes from
-`signoff/lomda_ota.toml` and is purely extracted. No figure comes from a model. Each corner is named
-by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs),
-ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs) and ff_hot (1.08 V,
-85 C, passives bcs).
+The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME,
+17.4 minutes on 8 cores) of commit 0636fb5. The View column names what was simulated. "Extracted"
+is the op-amp core as its extracted layout, with the window comparators, the feedback network and
+the sequencer's output buffers as schematics, which signoff's own table calls schematic. "Model"
+rows come from the model bench, whose Verilog-A model is fitted at each corner to the extracted
+core. Each corner is named by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C,
+passives bcs) and ff_hot (1.08 V, 85 C, passives bcs). `doc/results.rst`, written from the same
+run by `make results`, has every row with more digits.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
-|---|---|---|---|---|---|---|---|
-| Open-loop gain, full load (dB) | at least 60 | 67.6 | 63.8 | 67.5 | 70.1 | 64.1 | met |
-| Gain-bandwidth, full load (MHz) | at least 50 | 158 | 116 | 225 | 224 | 105 | met |
-| Gain-bandwidth, core alone (MHz) | at least 50 | 186 | 143 | 242 | 251 | 136 | met |
-| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | met |
-| THD, stretch (dBc) | at most -76 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | missed at ss_hot |
-| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | met, stretch met |
-| Screen trip, both signs (mV) | 3 to 6 | 4.48 | 4.95 | 4.80 | 4.01 | 4.15 | met |
-| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.97 to 5.15 | | | | | met |
-| Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.72 | | | | | met |
-| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9973 | | | | | met |
-| Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | met |
-| Differential phase margin (deg) | at least 60 | 75.9 | 78.7 | 84.4 | 73.0 | 68.3 | met |
-| Common-mode phase margin (deg) | at least 50 | 63.0 | 63.0 | 67.7 | 62.5 | 53.6 | met |
-| Start-up (us) | at most 5 | 0.64 | 0.66 | 0.68 | 0.69 | 0.53 | met |
-| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 69.1 | 68.2 | 60.4 | 70.5 | 53.9 | met |
-| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | met |
-| lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | met |
-| Model settling agreement (%) | at most 10 | | | | | | not built |
-| Sequencer flow: violations, setup and hold slack | 0, at least 0 | | | | | | not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|---|---|
+| Open-loop gain, full load (dB) | at least 60 | 67.6 | 63.8 | 67.5 | 70.1 | 64.1 | extracted | met |
+| Gain-bandwidth, full load (MHz) | at least 50 | 158 | 116 | 225 | 224 | 105 | extracted | met |
+| Gain-bandwidth, core alone (MHz) | at least 50 | 186 | 143 | 242 | 251 | 136 | extracted, core alone | met |
+| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | extracted | met |
+| THD, stretch (dBc) | at most -76 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | extracted | missed at ss_hot |
+| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | extracted | met, stretch met |
+| Screen trip, both signs (mV) | 3 to 6 | 4.48 | 4.95 | 4.80 | 4.01 | 4.15 | extracted | met |
+| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.97 to 5.15 | | | | | extracted | met |
+| Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.72 | | | | | extracted | met |
+| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9973 | | | | | extracted | met |
+| Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| Differential phase margin (deg) | at least 60 | 75.9 | 78.7 | 84.4 | 73.0 | 68.3 | extracted | met |
+| Common-mode phase margin (deg) | at least 50 | 63.0 | 63.0 | 67.7 | 62.5 | 53.6 | extracted | met |
+| Start-up (us) | at most 5 | 0.64 | 0.66 | 0.68 | 0.69 | 0.53 | extracted | met |
+| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 69.1 | 68.2 | 60.4 | 70.5 | 53.9 | extracted | met |
+| Model against transistors, 1 % settling time (%) | at most 10 | 0.04 | 0.04 | 0.11 | 0.01 | 0.08 | model | met |
+| Model's first-stage slew rate (V/us, own row) | at least 45 | 74.4 | 62.2 | 67.6 | 85.7 | 76.8 | model | met |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL | met |
+| Sequencer flow, routing, DRC and antenna violations | 0 | 0 | | | | | routed block | met |
+| Sequencer flow, worst setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 3.77, 0.117 | | | | | routed block | met |
+| Sequencer bench on the synthesised and final netlists (own rows) | 0 | 0, 0 | | | | | gate level | met |
+| lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
 
-The verdict of that run is SIGNOFF OPEN for `signoff/lomda.toml`, where every row that is not met
-has no bench yet and stands in `signoff/pending`, and SIGNOFF PASS for `signoff/lomda_ota.toml`.
-The four planted faults (a shorted nulling resistor, missing sense bypass capacitors and a floating
-output-stage bias in the layout, and a majority of two in the sequencer) were all caught. The
-pending list also names the THD stretch row that is missed at ss_hot, and the parts of the
-specification that are not built: the Verilog-A model, the sequencer's flow, the programmable gain
-and the dense screen sweep. The crossings outside the
-sign-off corners are recorded in `doc/crossings.rst`.
+The verdict of that run is SIGNOFF PASS for both `signoff/lomda.toml` and
+`signoff/lomda_ota.toml`. The five planted faults were all caught: a shorted nulling resistor
+(phase margin), missing sense bypass capacitors (common-mode phase margin) and a first-stage tail
+drawn with 8 of its 18 fingers (the model's slew rate, 28 V/us at ss_hot) in the circuit, a
+floating output-stage bias in the layout (LVS), and a majority of two in the sequencer. The
+pending list names the THD stretch row, which gates nothing, and the programmable gain setting
+that the specification leaves for later. The crossings outside the sign-off corners are recorded
+in `doc/crossings.rst`, the model's long THD records in `doc/model_records.rst` and a dense sweep
+of the screen in `doc/screen_sweep.rst`.
