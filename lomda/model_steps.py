@@ -20,8 +20,10 @@ TARGETS = {"under": 0.8, "over": 1.2}
 TOLERANCE = 0.02
 SAMPLE = 0.2e-9
 ITERATIONS = 14
-FEEDBACK_CAPACITOR = re.compile(r"^(xcf[pn] \S+ \S+ cap_cmim) w=([\d.e+-]+) l=([\d.e+-]+)", re.M | re.I)
-MILLER_CAPACITOR = re.compile(r"^(X\S+ d1[pn] xoutput_z[pn] cap_cmim) l=([\d.]+)u w=([\d.]+)u", re.M)
+# a capacitor line and its two sides, each with its unit suffix if it has one
+SIDES = r" (w|l)=([\d.e+-]+)(u?) (w|l)=([\d.e+-]+)(u?)"
+FEEDBACK_CAPACITOR = re.compile(r"^(xcf[pn] \S+ \S+ cap_cmim)" + SIDES, re.M | re.I)
+MILLER_CAPACITOR = re.compile(r"^(X\S+ d1[pn] xoutput_z[pn] cap_cmim)" + SIDES, re.M)
 
 
 def bench():
@@ -31,28 +33,28 @@ def bench():
     return module
 
 
+def scaled_area(text, pattern, capacitor, kind):
+    """Text with both capacitors that pattern finds scaled in area."""
+    side = capacitor ** 0.5
+
+    def one(match):
+        return (f"{match[1]} {match[2]}={float(match[3]) * side:.5g}{match[4]} "
+                f"{match[5]}={float(match[6]) * side:.5g}{match[7]}")
+
+    text, count = pattern.subn(one, text)
+    if count != 2:
+        raise RuntimeError(f"found {count} {kind} capacitors, not 2")
+    return text
+
+
 def scaled(text, capacitor):
     """Feedback network text with both feedback capacitors scaled in area."""
-    def feedback(match):
-        side = capacitor ** 0.5
-        return f"{match[1]} w={float(match[2]) * side:.5g} l={float(match[3]) * side:.5g}"
-
-    text, count = FEEDBACK_CAPACITOR.subn(feedback, text)
-    if count != 2:
-        raise RuntimeError(f"found {count} feedback capacitors, not 2")
-    return text
+    return scaled_area(text, FEEDBACK_CAPACITOR, capacitor, "feedback")
 
 
 def miller_scaled(text, capacitor):
     """Extracted core with both Miller capacitors scaled in area."""
-    def miller(match):
-        side = capacitor ** 0.5
-        return f"{match[1]} l={float(match[2]) * side:.5g}u w={float(match[3]) * side:.5g}u"
-
-    text, count = MILLER_CAPACITOR.subn(miller, text)
-    if count != 2:
-        raise RuntimeError(f"found {count} Miller capacitors, not 2")
-    return text
+    return scaled_area(text, MILLER_CAPACITOR, capacitor, "Miller")
 
 
 def miller_runs(folder, init, core, scales):
