@@ -7,6 +7,13 @@ rsp in_s inp 1k
 rsn in_s inn 1k
 vtest test_s 0 pwl(0 0 7u 0 7.001u {vdd})
 
+* The window's hold latches have no reset, and a DC start leaves them at their balance point,
+* where each draws a crowbar current (0.16 mA at ff, 1.32 V, -40 C) that a part does not, since
+* its latches settle from noise as the supply comes up. They start in the state that a decision
+* inside the window leaves.
+.ic v(xdut.xanalog.xwindow.xhi.q)=0 v(xdut.xanalog.xwindow.xhi.qb)={vdd}
+.ic v(xdut.xanalog.xwindow.xlo.q)=0 v(xdut.xanalog.xwindow.xlo.qb)={vdd}
+
 .save v(done) v(pass) i(vdd) v(xdut.test_en)
 .control
 tran 1n 9.5u

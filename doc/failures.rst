@@ -193,3 +193,13 @@ capacitance and one conductance, where the transistors' conductance rises from 2
 between 20 and 300 MHz. The sense sources now sit inside the probes, and each input carries a
 fitted branch (a capacitance through a pole pair and one zero). The two copies now agree within
 0.94 % and 0.11 %, and the corners within 0.11 %.
+
+Normal-mode supply current high at the fast corners
+---------------------------------------------------
+The supply bench read 1.72 mA in normal mode at tt against 1.59 mA in test mode, and up to 0.32 mA
+more in normal mode at the fast corners. The window's two SR hold latches have no reset, and the
+transient's DC start left each at its balance point, Q and QB both near 0.72 V, where both of its
+inverters conduct (0.16 mA a latch at ff, 1.32 V, -40 C); the first test sequence flips them, so
+test mode read right. A part's latches fall to one side from noise as the supply comes up. The
+supply bench now starts both latches in the state that a decision inside the window leaves, and
+the two modes read 1.587 and 1.588 mA at tt.
