@@ -83,7 +83,7 @@ fast as the schematic.
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME,
-17.4 minutes on 8 cores) of commit 0636fb5. The View column names what was simulated. "Extracted"
+18.5 minutes on 8 cores) of commit cf2e547. The View column names what was simulated. "Extracted"
 is the op-amp core as its extracted layout, with the window comparators, the feedback network and
 the sequencer's output buffers as schematics, which signoff's own table calls schematic. "Model"
 rows come from the model bench, whose Verilog-A model is fitted at each corner to the extracted
@@ -103,7 +103,7 @@ run by `make results`, has every row with more digits.
 | Screen trip, both signs (mV) | 3 to 6 | 4.48 | 4.95 | 4.80 | 4.01 | 4.15 | extracted | met |
 | Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.97 to 5.15 | | | | | extracted | met |
 | Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.72 | | | | | extracted | met |
+| Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.59 | | | | | extracted | met |
 | Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9973 | | | | | extracted | met |
 | Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Differential phase margin (deg) | at least 60 | 75.9 | 78.7 | 84.4 | 73.0 | 68.3 | extracted | met |
