@@ -26,6 +26,29 @@ def _complex(values, name):
     return values.astype(complex)
 
 
+def _best_of(residual, starts, what, needs_success, **options):
+    """Least-squares fit from each start; the one of least cost, and its rms error.
+
+    A start that fails, or ends with a residual that is not finite, is dropped. With needs_success,
+    so is one whose solver reports no convergence.
+    """
+    best = None
+    for start in starts:
+        try:
+            result = least_squares(residual, start, max_nfev=4000, **options)
+        except (ValueError, FloatingPointError):
+            continue
+        if ((result.success or not needs_success) and np.all(np.isfinite(result.fun))
+                and (best is None or result.cost < best.cost)):
+            best = result
+    if best is None:
+        raise FitError(f"the {what} fit did not converge")
+    error = float(np.sqrt(np.mean(best.fun ** 2)))
+    if error > OPEN_LOOP_RESIDUAL:
+        raise FitError(f"the {what} fit leaves an rms error of {error:.3g}")
+    return best, error
+
+
 def _frequency(frequency):
     frequency = np.asarray(frequency, dtype=float)
     if frequency.ndim != 1 or frequency.size < 8 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
@@ -99,21 +122,12 @@ def fit_open_loop(frequency, gain, load, rout, top_hz):
     # its quality factor within 0.05 to 20, so that a pair cannot split into a pole far outside it.
     lower = [-np.inf, np.log(pole1 / 10), np.log(10 * pole1), np.log(0.05), -50, -50]
     upper = [np.inf, np.log(pole1 * 10), np.log(100 * top_hz), np.log(20), 50, 50]
-    best = None
     # a few starts, since the pole pair and the zeros trade against each other
-    for pole2, quality, zero1, zero2 in itertools.product((0.5, 1.0, 2.0), (0.5, 1.0), (-3, -1, 1), (0.5, 3)):
-        start = [np.log(dc), np.log(pole1), np.log(pole2 * top_hz), np.log(quality), zero1, zero2]
-        try:
-            result = least_squares(residual, start, method="trf", bounds=(lower, upper), max_nfev=4000)
-        except (ValueError, FloatingPointError):
-            continue
-        if result.success and np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
-        raise FitError("the open-loop fit did not converge")
-    error = float(np.sqrt(np.mean(best.fun ** 2)))
-    if error > OPEN_LOOP_RESIDUAL:
-        raise FitError(f"the open-loop fit leaves an rms error of {error:.3g}")
+    starts = ([np.log(dc), np.log(pole1), np.log(pole2 * top_hz), np.log(quality), zero1, zero2]
+              for pole2, quality, zero1, zero2
+              in itertools.product((0.5, 1.0, 2.0), (0.5, 1.0), (-3, -1, 1), (0.5, 3)))
+    best, error = _best_of(residual, starts, "open-loop", needs_success=True,
+                           method="trf", bounds=(lower, upper))
     fitted = unpack(best.x)
     # the zero nearer the origin is the first
     if abs(fitted["zero2_s"]) > abs(fitted["zero1_s"]):
@@ -173,21 +187,10 @@ def fit_input_admittance(frequency, admittance, low_hz, high_hz):
         result = np.concatenate([model.real / conductance - 1, model.imag / omega / capacitance - 1])
         return np.where(np.isfinite(result), result, 1e3)
 
-    best = None
-    for pole, quality, zero in itertools.product((0.3, 0.6, 1.2), (0.5, 1.0, 2.0), (-3, -1, 1)):
-        start = [np.log(conductance[0]), np.log(capacitance[0]), np.log(0.05 * capacitance[0]),
-                 np.log(pole * high_hz), np.log(quality), zero]
-        try:
-            result = least_squares(residual, start, method="lm", max_nfev=4000)
-        except (ValueError, FloatingPointError):
-            continue
-        if np.all(np.isfinite(result.fun)) and (best is None or result.cost < best.cost):
-            best = result
-    if best is None:
-        raise FitError("the input admittance fit did not converge")
-    error = float(np.sqrt(np.mean(best.fun ** 2)))
-    if error > OPEN_LOOP_RESIDUAL:
-        raise FitError(f"the input admittance fit leaves an rms error of {error:.3g}")
+    starts = ([np.log(conductance[0]), np.log(capacitance[0]), np.log(0.05 * capacitance[0]),
+               np.log(pole * high_hz), np.log(quality), zero]
+              for pole, quality, zero in itertools.product((0.3, 0.6, 1.2), (0.5, 1.0, 2.0), (-3, -1, 1)))
+    best, error = _best_of(residual, starts, "input admittance", needs_success=False, method="lm")
     return {name: float(value) for name, value in unpack(best.x).items()} | {"input_residual": error}
 
 
