@@ -6,6 +6,10 @@ about seven times slower than one of the schematic. Fingers with the same model,
 width, gate, bulk and pair of channel nets become one device with the summed width, the
 finger count as ng, and their junction areas and perimeters summed on each net. Every other
 line passes unchanged.
+
+Instance parameters that are not sizes (Magic's pre_layout=0 among them) go onto the merged
+device as they stand. Fingers of one group that disagree on such a parameter are refused,
+because no single device could stand for them.
 """
 
 import argparse
@@ -15,6 +19,7 @@ from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTIONS = ("ad", "as", "pd", "ps")
+SIZES = ("w", "l", "ng", "m", *JUNCTIONS)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -52,6 +57,17 @@ def finger(line):
     return positional[1:5], positional[5], parameters
 
 
+def others(parameters):
+    """Parameters that are not sizes, in their written order, names folded to lower case."""
+    if parameters.get("m", "1") not in ("1", "1.0"):
+        raise ValueError(f"a finger with m={parameters['m']}")
+    return tuple((name.lower(), text) for name, text in parameters.items() if name.lower() not in SIZES)
+
+
+def describe(pairs):
+    return " ".join(f"{name}={text}" for name, text in pairs) or "no parameters"
+
+
 def merge(text):
     lines = logical_lines(text)
     groups, order, out = {}, [], []
@@ -65,11 +81,14 @@ def merge(text):
         key = (model, parameters["l"], value(parameters["w"]) / ng, gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"index": len(order), "drain": drain, "source": source, "w": 0.0,
-                           "ng": 0, "area": {}, "perimeter": {}}
+                           "ng": 0, "area": {}, "perimeter": {}, "others": others(parameters)}
             order.append(key)
             # the merged devices take the place of the first finger
             out.append(key)
         group = groups[key]
+        if others(parameters) != group["others"]:
+            raise ValueError(f"fingers of one device disagree on {describe(group['others'])} and "
+                             f"{describe(others(parameters))}: {line}")
         group["w"] += value(parameters["w"])
         group["ng"] += ng
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
@@ -89,8 +108,9 @@ def merge(text):
         if drain == source:
             junctions = (f"ad={group['area'][drain] / 2:.6g} as={group['area'][drain] / 2:.6g} "
                          f"pd={group['perimeter'][drain] / 2:.6g} ps={group['perimeter'][drain] / 2:.6g}")
+        extra = "".join(f" {name}={text}" for name, text in group["others"])
         written.append(f"Xmerged{group['index']} {drain} {gate} {source} {bulk} {model} "
-                       f"w={group['w']:.6g} l={length} ng={group['ng']} {junctions}")
+                       f"w={group['w']:.6g} l={length} ng={group['ng']} {junctions}{extra}")
     return "\n".join(written) + "\n", sum(group["ng"] for group in groups.values()), len(groups)
 
 

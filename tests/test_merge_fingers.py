@@ -63,6 +63,31 @@ def test_multi_finger_input_keeps_its_finger_width():
     assert (fingers, devices) == (6, 3)
 
 
+def test_parameters_that_are_not_sizes_reach_the_merged_device():
+    lines, _, _, _ = merged_lines(EXTRACTED)
+    assert all(parameters(words).get("pre_layout") == "0" for words in lines)
+    # without it the kit's default pre_layout=1 would count the overlap capacitance again
+    text = EXTRACTED.replace(" pre_layout=0", "")
+    lines, _, _, _ = merged_lines(text)
+    assert all("pre_layout" not in parameters(words) for words in lines)
+
+
+def test_fingers_that_disagree_are_refused():
+    text = EXTRACTED.replace("w=3u l=1u pre_layout=0\nX2", "w=3u l=1u pre_layout=1\nX2", 1)
+    assert text != EXTRACTED
+    with pytest.raises(ValueError, match="disagree"):
+        merge_fingers.merge(text)
+    # one finger without the parameter disagrees as well
+    text = EXTRACTED.replace("w=3u l=1u pre_layout=0\nX2", "w=3u l=1u\nX2", 1)
+    with pytest.raises(ValueError, match="disagree"):
+        merge_fingers.merge(text)
+
+
+def test_finger_with_a_multiplier_is_refused():
+    with pytest.raises(ValueError, match="m=2"):
+        merge_fingers.merge(EXTRACTED.replace("w=3u l=2u pre_layout=0", "w=3u l=2u m=2 pre_layout=0", 1))
+
+
 @pytest.mark.parametrize("good, broken", [("ps=6u w=3u l=1u", "ps=6u l=1u"), ("ad=2p pd=6u", "ad=2q pd=6u")])
 def test_missing_or_garbled_parameter_fails(good, broken):
     assert good in EXTRACTED
