@@ -15,10 +15,15 @@ xdut vdd 0 inp inn outp outn vcmo vcmi iref ten tenb cmp_clk hi lo lomda_analog
 cloadp outp 0 2p
 cloadn outn 0 2p
 
+* A sample stuck with both outputs at a rail reads no differential offset at all, so any
+* sample whose output common mode is more than 20 mV from VCMO prints 1 V of offset instead.
 .control
 op
 let vos_mv = 1000*(v(outp)-v(outn))/3
-let vocm = (v(outp)+v(outn))/2
-print vos_mv vocm
+let cm_error_mv = 1000*abs((v(outp)+v(outn))/2-v(vcmo))
+if cm_error_mv > 20
+  let vos_mv = 1000
+end
+print vos_mv cm_error_mv
 .endc
 .end

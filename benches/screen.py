@@ -45,11 +45,25 @@ RESET = "vrst rst_s 0 pwl(0 0 200n 0 201n {vdd})"
 MEASURES = (f"meas tran offset_v find v(outp) at={NORMAL}", f"meas tran offset_n find v(outn) at={NORMAL}")
 
 
+def shift_lines(devices, offset_mv):
+    """Control lines that add the injected offset to each device's own threshold draw.
+
+    An alter that sets delvto outright would erase the kit's mismatch draw on the INP devices,
+    so the bench reads the drawn value first and writes back the sum.
+    """
+    sign, size = ("-" if offset_mv < 0 else "+"), abs(offset_mv) / 1000
+    lines = []
+    for index, device in enumerate(devices):
+        lines.append(f"let drawn{index} = @{device}[delvto]")
+        lines.append(f"alter @{device}[delvto] = drawn{index} {sign} {size:.7f}")
+    return lines
+
+
 def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=STOP, measures=MEASURES):
     vdd = os.environ["SIGNOFF_VDD"]
     # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
     levels = "\n".join(levels).replace("$ROOT/build/rtl/lomda_sequencer_cosim.vvp", "./cosim.vvp")
-    shifts = "\n".join(f"alter @{device}[delvto]={offset_mv / 1000:.7f}" for device in devices)
+    shifts = "\n".join(shift_lines(devices, offset_mv))
     text = f"""* screen step, {offset_mv:.4f} mV on the {len(devices)} devices of INP
 .include {os.environ['SIGNOFF_HEADER']}
 .include {os.environ['SIGNOFF_NETLIST']}

@@ -1,4 +1,6 @@
 import importlib.util
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -89,3 +91,35 @@ def test_missing_pair_fails():
         screen.input_devices(SCHEMATIC.replace("XMinp D1P INP", "XMinp D1P VDD"))
     with pytest.raises(ValueError):
         screen.input_devices(SCHEMATIC.replace(".subckt lomda_ota", ".subckt other"))
+
+
+def test_shift_lines_add_to_the_drawn_threshold_of_every_device():
+    lines = screen.shift_lines(["n.a.nsg13_lv_pmos", "n.b.nsg13_lv_pmos"], -2.5)
+    assert lines == ["let drawn0 = @n.a.nsg13_lv_pmos[delvto]",
+                     "alter @n.a.nsg13_lv_pmos[delvto] = drawn0 - 0.0025000",
+                     "let drawn1 = @n.b.nsg13_lv_pmos[delvto]",
+                     "alter @n.b.nsg13_lv_pmos[delvto] = drawn1 - 0.0025000"]
+    assert screen.shift_lines(["n.a.nsg13_lv_pmos"], 4.0)[1].endswith("= drawn0 + 0.0040000")
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(1.5, [3.5e-3, -1.5e-3]), (-4.0, [-2.0e-3, -7.0e-3])])
+def test_shift_lines_keep_the_draw_in_ngspice(tmp_path, offset_mv, expected):
+    # two devices with their own threshold draws of +2 and -3 mV stand for the kit's mismatch
+    deck = tmp_path / "shift.sp"
+    deck.write_text("\n".join([
+        "* shift lines on two devices with drawn thresholds",
+        "vd d 0 1", "vg g 0 0.8",
+        "m1 d g 0 0 nch w=1u l=1u delvto=0.002",
+        "m2 d g 0 0 nch w=1u l=1u delvto=-0.003",
+        ".model nch nmos level=14 version=4.8",
+        ".control",
+        *screen.shift_lines(["m1", "m2"], offset_mv),
+        "let first = @m1[delvto]",
+        "let second = @m2[delvto]",
+        "print first second",
+        "op",
+        ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = dict(re.findall(r"^(first|second)\s*=\s*(\S+)", done.stdout, re.M))
+    assert done.returncode == 0 and set(values) == {"first", "second"}, done.stdout + done.stderr
+    assert [float(values["first"]), float(values["second"])] == pytest.approx(expected, abs=1e-9)
