@@ -1,4 +1,4 @@
-"""Verilog-A model of lomda_ota, fitted to the transistors at the corner, against them on a closed-loop step."""
+"""Verilog-A model of lomda_ota, fitted to the transistors at the corner, against them on a closed-loop step and THD."""
 
 import json
 import os
@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from lomda import model_fit, netlist, settling, wrdata  # noqa: E402
+from lomda import model_fit, netlist, post, spectrum, wrdata  # noqa: E402
 
 ROOT = Path.cwd()
 LEVELS = [ROOT / "spice" / f"{name}.spice" for name in ("lomda_ota", "lomda_feedback")]
@@ -35,8 +35,31 @@ SLEW_STOP = 60e-9
 SWEEP_SPAN = 0.03
 SWEEP_STEP = 0.25e-3
 
-# window bias currents are drawn from VDD, so both decks load the outputs with the feedback
-# network and 2 pF alone
+# A finer sweep about the closed loop's input for the second stage's gain profile. It reaches
+# past both knees at every corner, since the gain is at least 60 dB.
+PROFILE_SPAN = 2.5e-3
+PROFILE_STEP = 2.5e-6
+
+# THD as the thd bench takes it: 1 Vpp differential output at 250 kHz from 1 kohm sources, the
+# last 4 of 6 cycles
+THD_TONE_HZ = 250e3
+THD_SOURCE = 0.125
+THD_STEP = 2e-9
+THD_STOP = 24e-6
+THD_MAX_STEP = 5e-9
+THD_CYCLES = 4
+THD_VECTOR = "v(outp)-v(outn)"
+
+# Normal-mode load on each output beside the feedback network: 2 pF and the output wire of
+# lomda_analog. Every deck takes it from here, and the model records read it back from the
+# THD decks below its first line.
+LOAD = """* normal-mode load
+cloadp outp 0 2p
+cloadn outn 0 2p
+xwire_outp outp 0 cparasitic C=30f
+xwire_outn outn 0 cparasitic C=30f"""
+
+# window bias currents are drawn from VDD, so no deck hangs the window on the outputs
 SUPPLY = """.include {root}/benches/normal_mode.inc
 rthp vdd th_hi 2.7k
 rthn vdd th_lo 2.7k
@@ -51,7 +74,8 @@ riref iref 0 50k"""
 
 # Open loop for the signal: the inputs reach the network through 1 MH, which closes the loop at DC
 # only, and take the tone and the large step through 1 F. Probes sit between the op-amp's outputs
-# and their loads.
+# and their loads. A third ac run holds both outputs with 1 F, which leaves the first-stage nodes
+# (D1P, D1N) with their own conductance and capacitance, the Miller capacitors included.
 OPEN = """{supply}
 vin in_s 0 0.2
 rsp in_s inp 1k
@@ -60,8 +84,9 @@ rsn in_s inn 1k
 vprobep outp_a outp 0
 vproben outn_a outn 0
 xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
-cloadp outp 0 2p
-cloadn outn 0 2p
+{load}
+choldp outp_a 0 1e-18
+choldn outn_a 0 1e-18
 lbreakp sump sumpn 1meg
 lbreakn sumn sumnn 1meg
 cdrivep sump drivep 1
@@ -87,20 +112,31 @@ let total = v(outp)/0.5
 set wr_singlescale
 set wr_vecnames
 wrdata open_ac.txt ac1.gain ac1.input ac1.load total
+alter iinjp acmag=0
+alter iinjn acmag=0
+alter vdrivep acmag=0.5
+alter vdriven acmag=-0.5
+alter choldp=1
+alter choldn=1
+ac dec 40 1k 2g
+let node = (v(xota.d1p)-v(xota.d1n))/(v(sump)-v(sumn))
+wrdata node_ac.txt node
+alter choldp=1e-18
+alter choldn=1e-18
 tran 0.02n {stop} 0 0.02n
 wrdata slew.txt v(outp) v(outn)
 .endc
 """
 
-# op-amp inputs driven directly at the closed loop's input common mode
+# op-amp inputs driven directly at the closed loop's input common mode, once through both rails
+# and once finely about the closed loop's input with the first-stage nodes probed
 SWEEP = """{supply}
 vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 {amplifier}
 xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
-cloadp outp 0 2p
-cloadn outn 0 2p
+{load}
 vcommon common 0 {common}
 vdiff diff 0 0
 ep sump common diff 0 0.5
@@ -111,6 +147,8 @@ dc vdiff {low} {high} {step}
 set wr_singlescale
 set wr_vecnames
 wrdata sweep.txt v(outp) v(outn)
+dc vdiff {profile_low} {profile_high} {profile_step}
+wrdata profile.txt v(outp) v(outn) v(xota.d1p) v(xota.d1n)
 .endc
 """
 
@@ -141,12 +179,11 @@ vprobep outp_a outp 0
 vproben outn_a outn 0
 {sense}
 xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
-cloadp outp 0 2p
-cloadn outn 0 2p
+{load}
 
 .control
 op
-print v(sump) v(sumn) v(outp) v(outn)
+print v(sump) v(sumn) v(outp) v(outn) v(vcmo)
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1k 2g
@@ -159,6 +196,25 @@ alter vinn acmag=0
 {common}
 tran 0.05n {stop} 0 0.05n
 wrdata step.txt v(outp) v(outn)
+.endc
+"""
+
+# closed loop in normal mode with a full-scale tone, as in the thd bench
+THD = """{supply}
+vinp inp_s 0 sin(0.2 {source} {tone})
+vinn inn_s 0 sin(0.2 -{source} {tone})
+rsp inp_s inp 1k
+rsn inn_s inn 1k
+{amplifier}
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+{load}
+
+.save v(outp) v(outn)
+.control
+tran {step} {stop} 0 {max_step}
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt v(outp) v(outn)
 .endc
 """
 
@@ -197,14 +253,15 @@ def point(values, *names):
 
 def model_parameters(fit):
     names = ("gain", "pole1_hz", "pole2_hz", "pole2_q", "zero1_s", "zero2_s", "slew_rate", "offset",
+             "half_gain_low", "half_gain_high", "loss_power_low", "loss_power_high", "node_pole_hz",
              "cin", "gin", "cin_branch", "branch_pole_hz", "branch_q", "branch_zero_s", "rout", "swing_high",
-             "swing_low", "cm_gain", "cm_pole_hz")
+             "swing_low", "cm_gain", "cm_pole_hz", "cm_offset")
     return " ".join(f"{name}={fit[name]:.8g}" for name in names)
 
 
 def closed_step(folder, name, levels, amplifier, sense=""):
     half = STEP_OUT / 4
-    body = CLOSED.format(supply=SUPPLY.format(root=ROOT), amplifier=amplifier, sense=sense,
+    body = CLOSED.format(supply=SUPPLY.format(root=ROOT), amplifier=amplifier, sense=sense, load=LOAD,
                          common=COMMON if sense else "", start=STEP_START,
                          rise=STEP_START + STEP_EDGE, high=0.2 + half, low=0.2 - half, stop=STEP_STOP)
     values = run(folder, name, f"closed-loop step, {name}", body, levels)
@@ -222,19 +279,36 @@ def measure_step(data):
     return model_fit.step_response(time, signal, STEP_START, FINAL_WINDOW)
 
 
+def thd(folder, name, levels, amplifier):
+    """THD of the differential output at full scale, in dBc."""
+    body = THD.format(supply=SUPPLY.format(root=ROOT), amplifier=amplifier, load=LOAD, source=THD_SOURCE,
+                      tone=THD_TONE_HZ, step=THD_STEP, stop=THD_STOP, max_step=THD_MAX_STEP)
+    run(folder, name, f"THD at 1 Vpp and 250 kHz, {name}", body, levels)
+    (folder / "thd.txt").rename(folder / f"{name}.txt")
+    return measure_thd(wrdata.read(folder / f"{name}.txt"))
+
+
+def measure_thd(data):
+    result = spectrum.thd(wrdata.scale(data), post.real(data, THD_VECTOR), THD_TONE_HZ, THD_CYCLES)
+    if not np.isfinite(result.thd_dbc):
+        raise BenchError("the THD is not a finite number")
+    return float(result.thd_dbc)
+
+
 def fit_transistors(folder, levels):
     supply = SUPPLY.format(root=ROOT)
 
     # open loop: gain, loads, input and output impedance, large step
     amplifier = TRANSISTORS.format(inp="sump", inn="sumn", outp="outp_a", outn="outn_a", sensep="outp_a",
                                    sensen="outn_a")
-    body = OPEN.format(supply=supply, amplifier=amplifier, start=STEP_START, rise=STEP_START + STEP_EDGE,
-                       half=SLEW_INPUT / 2, minus=-SLEW_INPUT / 2, stop=SLEW_STOP)
+    body = OPEN.format(supply=supply, amplifier=amplifier, load=LOAD, start=STEP_START,
+                       rise=STEP_START + STEP_EDGE, half=SLEW_INPUT / 2, minus=-SLEW_INPUT / 2, stop=SLEW_STOP)
     run(folder, "open", "open-loop ac and large step, transistors", body, levels)
     ac = wrdata.read(folder / "open_ac.txt")
     frequency = wrdata.scale(ac)
     gain, load = wrdata.vector(ac, "ac1.gain"), wrdata.vector(ac, "ac1.load")
     admittance, total = wrdata.vector(ac, "ac1.input"), wrdata.vector(ac, "total")
+    node = wrdata.read(folder / "node_ac.txt")
     slew = wrdata.read(folder / "slew.txt")
     slew_time = wrdata.scale(slew)
     slew_signal = wrdata.vector(slew, "v(outp)") - wrdata.vector(slew, "v(outn)")
@@ -244,16 +318,19 @@ def fit_transistors(folder, levels):
                                    sensen="sensen")
     values, data = closed_step(folder, "transistors", levels, amplifier, SENSE)
     closed = wrdata.read(folder / "transistors_ac.txt")
-    sump, sumn, outp, outn = point(values, "v(sump)", "v(sumn)", "v(outp)", "v(outn)")
+    sump, sumn, outp, outn, vcmo = point(values, "v(sump)", "v(sumn)", "v(outp)", "v(outn)", "v(vcmo)")
     common = wrdata.read(folder / "transistors_common.txt")
 
-    # open-loop DC sweep at the closed loop's input common mode
+    # open-loop DC sweeps at the closed loop's input common mode
     amplifier = TRANSISTORS.format(inp="sump", inn="sumn", outp="outp", outn="outn", sensep="outp",
                                    sensen="outn")
-    body = SWEEP.format(supply=supply, amplifier=amplifier, common=(sump + sumn) / 2, low=-SWEEP_SPAN,
-                        high=SWEEP_SPAN, step=SWEEP_STEP)
-    run(folder, "sweep", "open-loop DC sweep, transistors", body, levels)
+    body = SWEEP.format(supply=supply, amplifier=amplifier, load=LOAD, common=(sump + sumn) / 2,
+                        low=-SWEEP_SPAN, high=SWEEP_SPAN, step=SWEEP_STEP,
+                        profile_low=sump - sumn - PROFILE_SPAN, profile_high=sump - sumn + PROFILE_SPAN,
+                        profile_step=PROFILE_STEP)
+    run(folder, "sweep", "open-loop DC sweeps, transistors", body, levels)
     sweep = wrdata.read(folder / "sweep.txt")
+    profile = wrdata.read(folder / "profile.txt")
 
     fit = model_fit.fit_all(
         frequency=frequency, gain=gain, load=load, admittance=admittance, total=total,
@@ -261,8 +338,12 @@ def fit_transistors(folder, levels):
         closed_admittance=wrdata.vector(closed, "input"),
         slew_time=slew_time, slew_signal=slew_signal, slew_start=STEP_START,
         sweep_outp=wrdata.vector(sweep, "v(outp)"), sweep_outn=wrdata.vector(sweep, "v(outn)"),
+        profile_input=wrdata.scale(profile), profile_outp=wrdata.vector(profile, "v(outp)"),
+        profile_outn=wrdata.vector(profile, "v(outn)"), profile_firstp=wrdata.vector(profile, "v(xota.d1p)"),
+        profile_firstn=wrdata.vector(profile, "v(xota.d1n)"),
+        node_frequency=wrdata.scale(node), node_gain=wrdata.vector(node, "node"),
         vdd=float(os.environ["SIGNOFF_VDD"]),
-        input_difference=sump - sumn, output_difference=outp - outn,
+        input_difference=sump - sumn, output_difference=outp - outn, output_common=(outp + outn) / 2 - vcmo,
         common_frequency=wrdata.scale(common), common_loop=wrdata.vector(common, "common"))
     return fit, measure_step(data)
 
@@ -281,6 +362,13 @@ def main():
     _, data = closed_step(folder, "model", levels, amplifier)
     model = measure_step(data)
 
+    # full-scale tone, transistors and model
+    amplifier = TRANSISTORS.format(inp="sump", inn="sumn", outp="outp", outn="outn", sensep="outp",
+                                   sensen="outn")
+    thd_transistors = thd(folder, "thd_transistors", levels, amplifier)
+    amplifier = MODEL.format(inp="sump", inn="sumn", outp="outp", outn="outn", parameters=model_parameters(fit))
+    thd_model = thd(folder, "thd_model", levels, amplifier)
+
     error = 100 * abs(model.settle - transistors.settle) / transistors.settle
     figures = model_fit.figures(fit) | {
         "settle_transistors_ns": transistors.settle * 1e9,
@@ -288,6 +376,9 @@ def main():
         "overshoot_pct": transistors.overshoot_pct,
         "overshoot_model_pct": model.overshoot_pct,
         "settling_error_pct": error,
+        "thd_transistors_dbc": thd_transistors,
+        "thd_model_dbc": thd_model,
+        "model_thd_error_db": abs(thd_model - thd_transistors),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

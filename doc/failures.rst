@@ -203,3 +203,56 @@ inverters conduct (0.16 mA a latch at ff, 1.32 V, -40 C); the first test sequenc
 test mode read right. A part's latches fall to one side from noise as the supply comes up. The
 supply bench now starts both latches in the state that a decision inside the window leaves, and
 the two modes read 1.587 and 1.588 mA at tt.
+
+Model THD 2 to 8 dB under the transistors
+-----------------------------------------
+The model records read 2 to 8 dB less THD at 1 Vpp and 250 kHz than the thd bench (-80.8 dBc on
+the model against -73.2 dBc on the extracted core at ss, 85 C). The model's only nonlinearities
+were its swing and slew limits, while the transistors' third harmonic comes from the second
+stage losing gain as each output nears its driver's saturation voltage, well inside the swing.
+The model now carries the second stage's gain against each side's output level, fitted at each
+corner to an open-loop DC sweep, and the model bench holds the two THD figures within 3 dB
+(row model_thd_error).
+
+Gain profile sweep too coarse
+-----------------------------
+The open-loop sweep that gives the swing steps the input by 0.25 mV, which moves the output by
+0.37 V at a gain of 1460, so the transfer curve had four points across the whole swing. The bench
+now runs a second sweep of 2.5 uV steps over 5 mV about the closed loop's input, with the
+first-stage nodes probed, so that each side's second-stage gain is read against its own level.
+
+Model THD set by the output limit
+---------------------------------
+With the gain profile in place of the dominant node's conductance, the model read -74.3 dBc at
+ss, 85 C against -73.3 dBc on the extracted core, but 2.7 dB of that came from the soft output
+limit x / (1 + x^6)^(1/6). The limit sits behind the dominant pole, so at 250 kHz the loop
+weighs its distortion by the integrator's gain (about 14 times at the third harmonic). With the
+limit sharpened to the 12th power the model read -77.0 dBc. In the transistors the op-amp's
+input error at the third harmonic was 1.9 times what the DC transfer alone gives, because the
+extra first-stage swing that the lost gain needs charges the driver's gate and the Miller
+capacitor together. The node's pole with the outputs held is 571 kHz, against the 970 kHz that
+the Miller capacitor alone would give. The bench now measures that pole in a third ac run of the
+open loop, and the model weighs the lost gain with it.
+
+Model output common mode 7 mV high
+----------------------------------
+At ss, 85 C the transistors hold their output common mode 7.2 mV under VCMO, while the model's
+loop held VCMO exactly. Both knees of the gain profile are absolute levels, so the model's low
+peak sat 7 mV further from its knee and read 0.7 dB too little THD. The model now takes the
+transistors' common-mode error from the closed loop's operating point (cm_offset).
+
+Exponential knees miss the low-THD corners
+------------------------------------------
+The first law let the lost gain grow exponentially toward each rail. It fitted ss, 85 C within
+1 % rms, but at 1.2 V and 1.32 V the gain falls gradually far from the rail and steeply near it,
+which no exponential follows: the fit left 6.7 % rms at ff, -40 C and stopped the bench, and tt
+read 4.6 dB too little THD. The lost gain now grows as a power of the output's nearness to its
+rail, fitted over the 0.4 V a side that the records use, which follows every corner within
+2.6 % rms. At ff, -40 C the fit takes a power under 1 and puts the low side's half-gain level
+above the operating point, which stands for a gentle loss and is not a knee.
+
+Model records stopped at the plots
+----------------------------------
+A records run at tt stopped after 2.5 minutes of simulation because matplotlib was not installed
+(it is in doc/requirements.txt, not in the CI's requirements). The records now check for it
+before the model runs.

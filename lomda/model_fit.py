@@ -10,6 +10,18 @@ from lomda import settling
 # largest rms error of a fitted response, in nepers and radians (about 3 % and 1.7 degrees)
 OPEN_LOOP_RESIDUAL = 0.03
 
+# The gain profile is fitted over the output levels that the model's records use (up to 1.4 Vpp
+# differential, 0.35 V a side) and a little beyond. Points whose gain has fallen under
+# PROFILE_FLOOR of the gain at the operating point are left out, because the driver is deep in
+# triode there and the swing limit takes over. The law follows the corners within 2.6 % rms, and
+# a fit that leaves more than PROFILE_RESIDUAL stops the bench.
+PROFILE_RANGE = 0.4
+PROFILE_FLOOR = 0.2
+PROFILE_RESIDUAL = 0.05
+
+# the model's rounding of the distance to a rail, in volts
+ROUNDING = 5e-3
+
 # Below 1 MHz the Miller capacitance of the input pair follows the first stage's gain and reaches
 # 11 pF, far slower than any part of the step, so the input admittance is fitted from there up.
 INPUT_LOW_HZ = 1e6
@@ -26,7 +38,7 @@ def _complex(values, name):
     return values.astype(complex)
 
 
-def _best_of(residual, starts, what, needs_success, **options):
+def _best_of(residual, starts, what, needs_success, limit=OPEN_LOOP_RESIDUAL, **options):
     """Least-squares fit from each start; the one of least cost, and its rms error.
 
     A start that fails, or ends with a residual that is not finite, is dropped. With needs_success,
@@ -44,7 +56,7 @@ def _best_of(residual, starts, what, needs_success, **options):
     if best is None:
         raise FitError(f"the {what} fit did not converge")
     error = float(np.sqrt(np.mean(best.fun ** 2)))
-    if error > OPEN_LOOP_RESIDUAL:
+    if error > limit:
         raise FitError(f"the {what} fit leaves an rms error of {error:.3g}")
     return best, error
 
@@ -234,6 +246,135 @@ def swing(outp, outn, vdd):
     return high, low
 
 
+def limiter_slope(level, vdd, swing_high, swing_low):
+    """Slope of the model's output limit x / (1 + x^12)^(1/12) at each output level, 1 at its middle."""
+    high, low = vdd - swing_high, swing_low
+    x = (np.asarray(level, dtype=float) - (high + low) / 2) / ((high - low) / 2)
+    return (1 + x ** 12) ** (-13 / 12)
+
+
+def margin(distance):
+    """Distance to a rail, rounded off within ROUNDING of it as the model rounds it, and its slope."""
+    distance = np.asarray(distance, dtype=float)
+    root = np.sqrt(distance ** 2 + ROUNDING ** 2)
+    return 0.5 * (distance + root), 0.5 * (1 + distance / root)
+
+
+def stage_loss(parameters, level, vdd, swing_high, swing_low):
+    """Gain lost at each output level toward both rails, as a share of the gain kept."""
+    level = np.asarray(level, dtype=float)
+    loss = 0
+    for reach, distance, power in (
+            (parameters["half_gain_low"] - swing_low, level - swing_low, parameters["loss_power_low"]),
+            (parameters["half_gain_high"] - swing_high, vdd - swing_high - level, parameters["loss_power_high"])):
+        rounded, slope = margin(distance)
+        loss = loss + (max(reach, 1e-3) / rounded) ** power * slope
+    return loss
+
+
+def gain_profile(parameters, level, vdd, swing_high, swing_low, operating):
+    """Gain at each output level of one side over its gain at the operating level."""
+    return ((1 + stage_loss(parameters, operating, vdd, swing_high, swing_low))
+            / (1 + stage_loss(parameters, level, vdd, swing_high, swing_low)))
+
+
+def _at_crossing(difference, *values):
+    """Each of values where difference passes through zero, interpolated between the points around it."""
+    k = int(np.flatnonzero(np.sign(difference[:-1]) != np.sign(difference[1:]))[0])
+    share = difference[k] / (difference[k] - difference[k + 1])
+    return [float((1 - share) * value[k] + share * value[k + 1]) for value in values]
+
+
+def side_profiles(vin, outp, outn, firstp, firstn):
+    """Each side's gain against its own output level, from an open-loop DC sweep with the first-stage nodes probed.
+
+    Returns the output levels of both sides, pooled, each side's gain there over its gain at the
+    operating point, and the operating level where the outputs cross. The second stage of each
+    side gives its own loss of gain (the stage inverts, so its gain is a magnitude). The first stage
+    also loses a little as its outputs swing, and that share of the whole op-amp's loss is laid on
+    the two sides in proportion to their second-stage losses, so that the mean of the sides' losses,
+    which is what the model's differential gain loses, equals the whole op-amp's.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (vin, outp, outn, firstp, firstn)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 20:
+        raise FitError("the profile sweep needs five equal vectors of at least 20 points")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise FitError("the profile sweep holds a value that is not finite")
+    vin, outp, outn, firstp, firstn = arrays
+    if np.any(np.diff(vin) <= 0):
+        raise FitError("the profile sweep's input must rise")
+    difference = outp - outn
+    if not difference[0] * difference[-1] < 0:
+        raise FitError("the outputs do not cross inside the profile sweep")
+    for first in (firstp, firstn):
+        step = np.diff(first)
+        if not (np.all(step > 0) or np.all(step < 0)):
+            raise FitError("a first-stage node does not move steadily along the profile sweep")
+
+    stage_p = np.abs(np.gradient(outp, firstp))
+    stage_n = np.abs(np.gradient(outn, firstn))
+    stage = np.abs(np.gradient(difference, firstp - firstn))
+    whole = np.abs(np.gradient(difference, vin))
+    operating, stage_gain, whole_gain = _at_crossing(difference, (outp + outn) / 2, stage, whole)
+
+    # losses of gain, 0 at the operating point
+    loss_p, loss_n = stage_gain / stage_p - 1, stage_gain / stage_n - 1
+    mean = (loss_p + loss_n) / 2
+    # near the operating point both losses vanish and their ratio means nothing
+    shared = mean > 0.01
+    scale = np.where(shared, (whole_gain / whole - 1) / np.where(shared, mean, 1), 1)
+    if np.any(scale <= 0):
+        raise FitError("the op-amp gains where its second stage loses")
+    level = np.concatenate([outp, outn])
+    share = 1 / (1 + np.concatenate([loss_p * scale, loss_n * scale]))
+    return level, share, operating
+
+
+def fit_gain_profile(level, share, operating, vdd, swing_high, swing_low):
+    """Half-gain levels and loss powers, each side, from its gain against output level.
+
+    The model's own output limit is divided out first, so that the model gives the measured gain.
+    Only points within PROFILE_RANGE of the operating level and above PROFILE_FLOOR count.
+    """
+    level, share = np.asarray(level, dtype=float), np.asarray(share, dtype=float)
+    if level.shape != share.shape or level.ndim != 1 or not np.all(np.isfinite(share)):
+        raise FitError("levels and gains must be finite vectors of one shape")
+    high = vdd - swing_high
+    if not swing_low < operating < high:
+        raise FitError(f"operating level {operating:g} V lies outside the swing")
+    target = share * limiter_slope(operating, vdd, swing_high, swing_low) / limiter_slope(level, vdd, swing_high,
+                                                                                         swing_low)
+    inside = (share >= PROFILE_FLOOR) & (np.abs(level - operating) <= PROFILE_RANGE)
+    for side in (level < operating - 0.5 * PROFILE_RANGE, level > operating + 0.5 * PROFILE_RANGE):
+        if np.count_nonzero(inside & side) < 10:
+            raise FitError("the profile sweep leaves too few points on one side for the gain profile")
+    f, measured = level[inside], target[inside]
+
+    def unpack(x):
+        return {"half_gain_low": x[0], "half_gain_high": vdd - x[1], "loss_power_low": x[2],
+                "loss_power_high": x[3]}
+
+    def residual(x):
+        with np.errstate(all="ignore"):
+            result = np.log(gain_profile(unpack(x), f, vdd, swing_high, swing_low, operating) / measured)
+        return np.where(np.isfinite(result), result, 1e3)
+
+    # A gentle loss far from the rail can reach past the operating level.
+    lower = [swing_low + 2e-3, swing_low + 2e-3, 0.2, 0.2]
+    upper = [high - 2e-3, high - 2e-3, 20, 20]
+    trials = ([operating - reach, operating + reach, power, power]
+              for reach, power in itertools.product((0.2, 0.35), (1.0, 3.0)))
+    best, error = _best_of(residual, trials, "gain profile", needs_success=True, limit=PROFILE_RESIDUAL,
+                           method="trf", bounds=(lower, upper))
+    return {name: float(value) for name, value in unpack(best.x).items()} | {"profile_residual": error}
+
+
+def node_pole(frequency, gain):
+    """Pole of the first-stage node, from its gain with the outputs held."""
+    magnitude = np.abs(_complex(gain, "node gain"))
+    return crossing(frequency, magnitude, magnitude[0] / np.sqrt(2))
+
+
 def offset(input_difference, output_difference, gain):
     """Input offset, the differential input that the op-amp needs to hold its output, reversed."""
     return output_difference / gain - input_difference
@@ -249,8 +390,9 @@ def fit_common_mode(frequency, loop):
 
 
 def fit_all(frequency, gain, load, admittance, total, closed_gain, closed_load, closed_admittance,
-            slew_time, slew_signal, slew_start, sweep_outp, sweep_outn, vdd, input_difference,
-            output_difference, common_frequency, common_loop):
+            slew_time, slew_signal, slew_start, sweep_outp, sweep_outn, profile_input, profile_outp,
+            profile_outn, profile_firstp, profile_firstn, node_frequency, node_gain, vdd, input_difference,
+            output_difference, output_common, common_frequency, common_loop):
     """Every model parameter from the block runs of one corner.
 
     The output resistance comes from the open loop with the inputs held. Gain, poles, zeros and the
@@ -264,9 +406,14 @@ def fit_all(frequency, gain, load, admittance, total, closed_gain, closed_load, 
     rout = output_resistance(frequency, total, load, loop)
     fit = fit_open_loop(frequency, closed_gain, closed_load, rout, 1.5 * unity)
     high, low = swing(sweep_outp, sweep_outn, vdd)
+    level, share, operating = side_profiles(profile_input, profile_outp, profile_outn, profile_firstp, profile_firstn)
+    profile = fit_gain_profile(level, share, operating, vdd, vdd - high, low)
+    node = node_pole(node_frequency, node_gain)
+    if not node > 2 * fit["pole1_hz"]:
+        raise FitError(f"the first-stage node's pole, {node:g} Hz, lies too near the dominant pole")
     admittance = fit_input_admittance(frequency, closed_admittance, INPUT_LOW_HZ, 1.5 * unity)
     cm_gain, cm_pole = fit_common_mode(common_frequency, common_loop)
-    return fit | {
+    return fit | profile | {
         "unity_hz": unity,
         "slew_rate": slew_rate(slew_time, slew_signal, slew_start),
         "offset": offset(input_difference, output_difference, fit["gain"]),
@@ -277,6 +424,8 @@ def fit_all(frequency, gain, load, admittance, total, closed_gain, closed_load, 
         "swing_low": low,
         "cm_gain": cm_gain,
         "cm_pole_hz": cm_pole,
+        "cm_offset": output_common,
+        "node_pole_hz": node,
         "vdd": vdd,
         "cin_branch": admittance["cin_branch"],
         "branch_pole_hz": admittance["branch_pole_hz"],
@@ -313,6 +462,12 @@ def figures(fit):
         "rout_ohm": fit["rout"],
         "cm_gain_db": 20 * np.log10(fit["cm_gain"]),
         "cm_pole_khz": fit["cm_pole_hz"] / 1e3,
+        "cm_offset_mv": fit["cm_offset"] * 1e3,
+        "half_gain_low_v": fit["half_gain_low"],
+        "half_gain_high_v": fit["vdd"] - fit["half_gain_high"],
+        "loss_power_low": fit["loss_power_low"],
+        "loss_power_high": fit["loss_power_high"],
+        "node_pole_khz": fit["node_pole_hz"] / 1e3,
     }
 
 

@@ -65,8 +65,7 @@ rsn inn_s inn 1k
 xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
 nota vdd 0 sump sumn outp outn vcmo lomda_ota_model
 .model lomda_ota_model lomda_ota {parameters}
-cloadp outp 0 2p
-cloadn outn 0 2p
+{load}
 
 .save v(outp) v(outn)
 .control
@@ -89,6 +88,7 @@ class Corner(NamedTuple):
     temp: float
     header: Path
     fit: dict
+    load: str
 
 
 class Point(NamedTuple):
@@ -161,14 +161,59 @@ def read_fit(path, parameters):
     return {name: float(value) for name, value in fit.items()}
 
 
+LOAD_MARK = "* normal-mode load"
+
+
+def read_load(path):
+    """The output load that the model bench put in its THD deck, the lines below its mark up to a blank line."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if LOAD_MARK not in lines:
+        raise RecordError(f"{path} has no line '{LOAD_MARK}'")
+    block = []
+    for line in lines[lines.index(LOAD_MARK) + 1:]:
+        if not line.strip():
+            break
+        block.append(line)
+    if not block:
+        raise RecordError(f"{path} has nothing below '{LOAD_MARK}'")
+    return "\n".join([LOAD_MARK, *block])
+
+
+def load_summary(load):
+    """The load on OUTP in words: each capacitor's value and any other instance by name."""
+    units = {"f": "fF", "p": "pF", "n": "nF", "u": "uF"}
+
+    def value(text):
+        text = text.lower()
+        return f"{text[:-1]} {units[text[-1]]}" if text[-1] in units else f"{text} F"
+
+    parts = []
+    for line in load.splitlines():
+        words = line.split()
+        if not words or line.startswith("*") or "outp" not in [word.lower() for word in words[1:3]]:
+            continue
+        if words[0][0].lower() == "c" and len(words) >= 4:
+            parts.append(value(words[3]))
+        elif len(words) >= 5 and words[3].lower() == "cparasitic" and words[4].lower().startswith("c="):
+            parts.append(f"{value(words[4][2:])} of wire")
+        else:
+            parts.append(words[0])
+    if not parts:
+        raise RecordError("the load puts nothing on OUTP")
+    return ", ".join(parts)
+
+
 def read_corner(folder, parameters):
-    """A corner of the model bench's run: its header and its fit, which must agree on the supply."""
+    """A corner of the model bench's run: its header, its fit and its load, header and fit agreeing on the supply."""
     folder = Path(folder)
     name, vdd, temp = read_header(folder / "header.spice")
     fit = read_fit(folder / "fit.json", parameters)
     if "vdd" in fit and abs(fit["vdd"] - vdd) > 1e-9:
         raise RecordError(f"{folder}: the fit was made at {fit['vdd']} V and the header says {vdd} V")
-    return Corner(name, vdd, temp, folder / "header.spice", fit)
+    return Corner(name, vdd, temp, folder / "header.spice", fit, read_load(folder / "thd_transistors.sp"))
 
 
 def read_values(path, row):
@@ -227,7 +272,7 @@ def deck(corner, parameters, root, frequency, vpp, cycles, steps_per_cycle, titl
     period = 1 / frequency
     source = vpp / CLOSED_GAIN / 4
     values = " ".join(f"{name}={corner.fit[name]:.10g}" for name in parameters)
-    return DECK.format(title=title, header=corner.header.resolve(), root=root, options=OPTIONS,
+    return DECK.format(title=title, header=corner.header.resolve(), root=root, options=OPTIONS, load=corner.load,
                        source=f"{source:.10g}", minus=f"{-source:.10g}", frequency=f"{frequency:.10g}",
                        parameters=values, step=f"{period / steps_per_cycle:.6g}",
                        stop=f"{(settle_cycles(frequency) + cycles) * period:.10g}")
@@ -305,8 +350,8 @@ def simulate(job, parameters, root, work):
 
 # signoff runs of the transistors
 
-def signoff_sim(bench, out, log):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--samples", "0",
+def signoff_sim(bench, corners, out, log):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
                "--out", str(out), "-j", "1"]
     with open(log, "w") as handle:
         done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, text=True)
@@ -314,6 +359,12 @@ def signoff_sim(bench, out, log):
 
 
 # document and plots
+
+def check_plotting():
+    try:
+        import matplotlib  # noqa: F401
+    except ImportError:
+        raise RecordError("matplotlib is missing; install doc/requirements.txt") from None
 
 def dbc(value):
     return "not run" if value is None else f"{value:.1f}"
@@ -337,20 +388,29 @@ def status(value, limit, stretch):
     return "met, stretch met"
 
 
-def parameter_rows(corners, settling):
+def parameter_rows(corners, settling, agreement):
     fields = [("Gain (dB)", lambda fit: f"{20 * math.log10(fit['gain']):.1f}"),
               ("Dominant pole (kHz)", lambda fit: f"{fit['pole1_hz'] / 1e3:.1f}"),
               ("Second pole pair (MHz)", lambda fit: f"{fit['pole2_hz'] / 1e6:.0f}"),
               ("Slew rate (V/us)", lambda fit: f"{fit['slew_rate'] / 1e6:.1f}"),
               ("Output range, each side (V)", lambda fit: f"{fit['swing_low']:.3f} to {fit['vdd'] - fit['swing_high']:.3f}"),
+              ("Half gain, low and high side (V)",
+               lambda fit: f"{fit['half_gain_low']:.3f} and {fit['vdd'] - fit['half_gain_high']:.3f}"),
+              ("Loss power, low and high side", lambda fit: f"{fit['loss_power_low']:.2f} and {fit['loss_power_high']:.2f}"),
+              ("First-stage node pole (kHz)", lambda fit: f"{fit['node_pole_hz'] / 1e3:.0f}"),
+              ("Output common mode against VCMO (mV)", lambda fit: f"{fit['cm_offset'] * 1e3:.1f}"),
               ("Output resistance (ohm)", lambda fit: f"{fit['rout']:.0f}")]
     rows = [[label, *(show(corner.fit | {"vdd": corner.vdd}) for corner in corners)] for label, show in fields]
-    rows.append(["Settling time against the transistors (%)",
-                 *(f"{settling[corner.name]:.2f}" if corner.name in settling else "not read" for corner in corners)])
+    rows.append(["Load on each output beside the network", *(load_summary(corner.load) for corner in corners)])
+    for label, figures, digits in (("Settling time against the transistors (%)", settling, 2),
+                                   ("THD against the transistors at 1 Vpp, 250 kHz (dB)", agreement, 1)):
+        rows.append([label, *(f"{figures[corner.name]:.{digits}f}" if corner.name in figures else "not read"
+                              for corner in corners)])
     return rows
 
 
-def document(corners, settling, points, long, transistors, limits, fit_run, thd_run, elapsed_s, failed=None):
+def document(corners, settling, agreement, points, long, transistors, limits, fit_run, thd_run, elapsed_s,
+             failed=None):
     limit, stretch = limits
     names = [corner.name for corner in corners]
     by_key = {(point.corner, point.frequency_hz, point.target_vpp): point for point in points}
@@ -364,25 +424,26 @@ def document(corners, settling, points, long, transistors, limits, fit_run, thd_
         f"``{fit_run}`` (its ``spec/model/CORNER/fit.json``).",
         "The model sits in place of lomda_ota in the kit's feedback network (``spice/lomda_feedback.spice``)",
         "at the same corner, with 1 kohm sources at a 0.2 V input common mode, VCMO at half the supply,",
-        "the test switches off and 2 pF on each output. THD is taken as the thd bench takes it, by a coherent",
-        f"FFT of the differential output over the last {MEASURE_CYCLES} whole cycles of the tone after settling, up to the",
-        "ninth harmonic.",
+        "the test switches off and the normal-mode load that the model bench used at that corner (listed in",
+        "the table below). THD is taken as the thd bench takes it, by a coherent FFT of the differential",
+        f"output over the last {MEASURE_CYCLES} whole cycles of the tone after settling, up to the ninth harmonic.",
         "",
-        "The model's only nonlinearities are the smooth limit of each output to its swing, x / (1 + x^6)^(1/6),",
-        "and the tanh slew limit of its first stage. A clamp holds the dominant node within twice the output",
-        "range, far beyond any of these records. The THD is that of the two limits under the loop",
-        "gain of the fit, together with the kit's own resistors, capacitors and switches of the feedback",
-        "network, which are simulated at the corner. The weak nonlinearity of the op-amp's transistors is",
-        "not in it. These records show where the swing and slew limits take over, and the design's THD is",
-        "the thd bench's on transistors.",
+        "The model's distortion comes from the second stage's gain, which falls as each output nears its",
+        "rail. The model bench fits that profile at each corner to an open-loop DC sweep of the transistors,",
+        "and places it where the transistors have it, in the first-stage node behind the Miller integrator,",
+        "whose own pole the bench measures with the outputs held. Beyond it come the tanh slew limit of the",
+        "first stage and a sharp limit of each output to its swing, and a clamp holds the dominant node",
+        "within twice the output range. The kit's resistors, capacitors and switches of the feedback network",
+        "are simulated at the corner.",
         "",
         "Fitted parameters",
         "-----------------",
         "",
-        "The last row is the model bench's own agreement figure, the difference of the closed-loop 1 %",
-        "settling time between the model and the transistors.",
+        "The last two rows are the model bench's agreement figures against the transistors in the same",
+        "decks: the difference of the closed-loop 1 % settling time, and the difference of THD at 1 Vpp",
+        "differential output and 250 kHz.",
         "",
-        *list_table(["Parameter", *names], parameter_rows(corners, settling)),
+        *list_table(["Parameter", *names], parameter_rows(corners, settling, agreement)),
         "",
         "THD at 1 Vpp and 250 kHz",
         "------------------------",
@@ -406,8 +467,11 @@ def document(corners, settling, points, long, transistors, limits, fit_run, thd_
     compared = [by_key[(name, TONE_HZ, FULL_VPP)].thd_dbc - transistors[name] for name in names if name in transistors]
     if compared:
         side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else "lower and higher"
-        lines += [f"The model reads {side} than the transistors, by {min(map(abs, compared)):.1f} to "
-                  f"{max(map(abs, compared)):.1f} dB over the {len(compared)} corners compared.", ""]
+        if len(compared) == 1:
+            lines += [f"The model reads {side} than the transistors, by {abs(compared[0]):.1f} dB.", ""]
+        else:
+            lines += [f"The model reads {side} than the transistors, by {min(map(abs, compared)):.1f} to "
+                      f"{max(map(abs, compared)):.1f} dB over the {len(compared)} corners compared.", ""]
 
     for bench, code in (failed or {}).items():
         lines += [f"The signoff run of the {bench} bench ended with status {code}, so its figures above may",
@@ -438,6 +502,11 @@ def document(corners, settling, points, long, transistors, limits, fit_run, thd_
     lines += [*list_table(["Output (Vpp)", *names], rows), "",
               ".. image:: plots/model_thd_amplitude.png", ""]
 
+    if long is None:
+        lines += ["Long spectrum", "-------------", "",
+                  f"The long spectrum at {LONG_CORNER} was not run, because {LONG_CORNER} was not among the corners.", "",
+                  f"The whole target took {elapsed_s / 60:.1f} minutes."]
+        return "\n".join(lines) + "\n"
     harmonic_rows = [[f"{h}", dbc(level)] for h, level in long.harmonics_dbc.items()]
     lines += [
         "Long spectrum",
@@ -504,6 +573,8 @@ def plots(corners, points, long, limits, folder, fit_run):
     figure.savefig(folder / "model_thd_amplitude.png", dpi=90)
     plt.close(figure)
 
+    if long is None:
+        return
     figure, axes = plt.subplots(figsize=(6, 3.6))
     axes.plot(long.frequency_hz[1:] / 1e6, long.level_dbc[1:], linewidth=0.6)
     axes.axhline(long.floor_dbc, color="grey", linestyle=":", linewidth=1, label=f"floor {long.floor_dbc:.0f} dBc")
@@ -528,8 +599,8 @@ def jobs(corners):
         for vpp in AMPLITUDES_VPP:
             if vpp != FULL_VPP:
                 found.append(Job("amplitude", corner, TONE_HZ, vpp))
-    long_corner = next(corner for corner in corners if corner.name == LONG_CORNER)
-    return [Job("long", long_corner, TONE_HZ, FULL_VPP), *found]
+    long = [Job("long", corner, TONE_HZ, FULL_VPP) for corner in corners if corner.name == LONG_CORNER]
+    return [*long, *found]
 
 
 def main(argv=None):
@@ -540,7 +611,12 @@ def main(argv=None):
     parser.add_argument("--fit-run", type=Path, help="an earlier model bench run to read in place of a new one")
     parser.add_argument("--thd-run", type=Path, help="an earlier thd bench run to read in place of a new one")
     parser.add_argument("--no-thd", action="store_true", help="leave out the transistors' thd bench")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="comma-separated corners, all five unless given")
     args = parser.parse_args(argv)
+    corner_names = [name for name in args.corners.split(",") if name]
+    unknown = [name for name in corner_names if name not in CORNERS]
+    if unknown or not corner_names:
+        raise RecordError(f"unknown corners: {', '.join(unknown) or 'none given'}")
     started = time.monotonic()
     root = Path.cwd().resolve()
     limits = thd_limits(LIMITS)
@@ -555,30 +631,33 @@ def main(argv=None):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         runs = {}
         if not args.fit_run:
-            runs["model"] = pool.submit(signoff_sim, "model", fit_run, args.work / "fit.log")
+            runs["model"] = pool.submit(signoff_sim, "model", corner_names, fit_run, args.work / "fit.log")
         if thd_run and not args.thd_run:
-            runs["thd"] = pool.submit(signoff_sim, "thd", thd_run, args.work / "thd.log")
+            runs["thd"] = pool.submit(signoff_sim, "thd", corner_names, thd_run, args.work / "thd.log")
         ended = {bench: future.result() for bench, future in runs.items()}
     failed = {bench: code for bench, code in ended.items() if code}
     for bench, code in failed.items():
         print(f"model_records: signoff sim of the {bench} bench ended with status {code}", file=sys.stderr)
 
-    corners = [read_corner(fit_run / "spec" / "model" / name, parameters) for name in CORNERS]
-    for name, corner in zip(CORNERS, corners):
+    corners = [read_corner(fit_run / "spec" / "model" / name, parameters) for name in corner_names]
+    for name, corner in zip(corner_names, corners):
         if corner.name != name:
             raise RecordError(f"the header of {name} names the corner {corner.name}")
     settling = read_values(fit_run / "spec" / "values.csv", "model_settling")
-    missing = [name for name in CORNERS if name not in settling]
-    if missing:
-        raise RecordError(f"the model bench run has no settling figure at {', '.join(missing)}")
+    agreement = read_values(fit_run / "spec" / "values.csv", "model_thd_error")
+    for row, figures in (("settling", settling), ("THD", agreement)):
+        missing = [name for name in corner_names if name not in figures]
+        if missing:
+            raise RecordError(f"the model bench run has no {row} figure at {', '.join(missing)}")
     transistors = {}
     if thd_run:
         transistors = read_values(thd_run / "spec" / "values.csv", "thd")
-        missing = [name for name in CORNERS if name not in transistors]
+        missing = [name for name in corner_names if name not in transistors]
         if missing:
             raise RecordError(f"the thd run has no figure at {', '.join(missing)}")
 
-    # model runs, two at a time
+    # model runs, two at a time, once the plots can be drawn
+    check_plotting()
     start_file(args.work / "init", root)
     os.environ["SPICE_USERINIT_DIR"] = str((args.work / "init").resolve())
     work = args.work / "runs"
@@ -605,7 +684,7 @@ def main(argv=None):
 
     elapsed = time.monotonic() - started
     plots(corners, points, long, limits, args.plots, fit_run)
-    args.doc.write_text(document(corners, settling, points, long, transistors, limits, fit_run,
+    args.doc.write_text(document(corners, settling, agreement, points, long, transistors, limits, fit_run,
                                  thd_run if thd_run else None, elapsed, failed))
     print(f"model records: {len(points)} points, written to {args.doc}")
     return 1 if failed else 0

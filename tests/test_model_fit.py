@@ -142,7 +142,8 @@ def test_figures_units():
     fit = KNOWN | {"unity_hz": 190e6, "slew_rate": 74e6, "swing_high": 0.06, "swing_low": 0.06,
                    "offset": -0.4e-3, "cin": 2e-12, "gin": 2e-5, "rout": 400.0, "cm_gain": 130.0, "cm_pole_hz": 470e3,
                    "vdd": 1.2, "cin_branch": 0.11e-12, "branch_pole_hz": 130e6, "branch_q": 0.7,
-                   "branch_zero_s": -1.3e-9}
+                   "branch_zero_s": -1.3e-9, "cm_offset": -7.2e-3, "half_gain_low": 0.31, "half_gain_high": 0.22,
+                   "loss_power_low": 4.2, "loss_power_high": 2.6, "node_pole_hz": 571e3}
     figures = model_fit.figures(fit)
     assert figures["gain_db"] == pytest.approx(67.6, abs=0.05)
     assert figures["pole1_khz"] == pytest.approx(40)
@@ -155,6 +156,10 @@ def test_figures_units():
     assert figures["cin_branch_pf"] == pytest.approx(0.11)
     assert figures["branch_pole_mhz"] == pytest.approx(130)
     assert figures["branch_zero_mhz"] == pytest.approx(-122.4, abs=0.1)
+    assert figures["cm_offset_mv"] == pytest.approx(-7.2)
+    assert figures["half_gain_low_v"] == pytest.approx(0.31)
+    assert figures["half_gain_high_v"] == pytest.approx(0.98)
+    assert figures["node_pole_khz"] == pytest.approx(571)
 
 
 def test_step_response_of_an_exponential():
@@ -166,3 +171,127 @@ def test_step_response_of_an_exponential():
     assert result.overshoot_pct < 1e-3
     with pytest.raises(model_fit.FitError):
         model_fit.step_response(time[:10], signal[:10], 20e-9, 40e-9)
+
+
+# second stage's gain profile
+
+LAW = {"half_gain_low": 0.28, "half_gain_high": 0.22, "loss_power_low": 4.0, "loss_power_high": 2.5}
+VDD, SWING_HIGH, SWING_LOW, OPERATING = 1.08, 0.11, 0.1, 0.54
+
+
+def profile_case(law):
+    level = np.linspace(0.12, 0.96, 401)
+    limit = (model_fit.limiter_slope(level, VDD, SWING_HIGH, SWING_LOW)
+             / model_fit.limiter_slope(OPERATING, VDD, SWING_HIGH, SWING_LOW))
+    return level, model_fit.gain_profile(law, level, VDD, SWING_HIGH, SWING_LOW, OPERATING) * limit
+
+
+def test_loss_equals_the_gain_kept_at_the_half_gain_level():
+    # 0.18 V from the low rail; with a power of 4, half the distance loses 16 times the gain kept,
+    # a little less for the rounding within 5 mV of the rail
+    law = LAW | {"half_gain_high": 0.001}
+    at_half = model_fit.stage_loss(law, 0.28, VDD, SWING_HIGH, SWING_LOW)
+    nearer = model_fit.stage_loss(law, 0.19, VDD, SWING_HIGH, SWING_LOW)
+    assert at_half == pytest.approx(1, rel=1e-3)
+    assert nearer == pytest.approx(16, rel=1e-2)
+
+
+def test_limiter_slope():
+    assert model_fit.limiter_slope(0.535, VDD, SWING_HIGH, SWING_LOW) == pytest.approx(1)
+    half = (VDD - SWING_HIGH - SWING_LOW) / 2
+    for side in (-1, 1):
+        assert model_fit.limiter_slope(0.535 + side * 0.7 * half, VDD, SWING_HIGH, SWING_LOW) == pytest.approx(
+            (1 + 0.7 ** 12) ** (-13 / 12), rel=1e-9)
+
+
+@pytest.mark.parametrize("law", [LAW, LAW | {"half_gain_low": 0.2, "half_gain_high": 0.3, "loss_power_high": 5.0}])
+def test_gain_profile_fit_returns_a_known_law(law):
+    level, share = profile_case(law)
+    fit = model_fit.fit_gain_profile(level, share, OPERATING, VDD, SWING_HIGH, SWING_LOW)
+    for name, value in law.items():
+        assert fit[name] == pytest.approx(value, rel=1e-3), name
+    assert fit["profile_residual"] < 1e-6
+
+
+def test_gain_profile_fit_fails_on_garbled_input():
+    level, share = profile_case(LAW)
+    share[100] = np.nan
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_gain_profile(level, share, OPERATING, VDD, SWING_HIGH, SWING_LOW)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit_gain_profile(level[:-1], share, OPERATING, VDD, SWING_HIGH, SWING_LOW)
+    level, share = profile_case(LAW)
+    with pytest.raises(model_fit.FitError, match="too few points"):
+        model_fit.fit_gain_profile(level[level > 0.5], share[level > 0.5], OPERATING, VDD, SWING_HIGH, SWING_LOW)
+    with pytest.raises(model_fit.FitError, match="outside the swing"):
+        model_fit.fit_gain_profile(level, share, 1.0, VDD, SWING_HIGH, SWING_LOW)
+
+
+def stage_sweep(first_stage_loss=0.0, reverse=False):
+    """An open-loop sweep whose second stage is known on each side: a side at output u from the
+    operating level needs (u - u^2 + 16 u^3 / 3) / 20 at its first-stage node, so the low side loses more."""
+    difference = np.linspace(-0.8, 0.8, 1601)
+    outp, outn = 0.54 + difference / 2, 0.54 - difference / 2
+
+    def node(output):
+        u = output - 0.54
+        return 0.6 - (u - u ** 2 + 16 * u ** 3 / 3) / 20
+
+    firstp, firstn = node(outp), node(outn)
+    split = firstn - firstp
+    vin = split / 50 + first_stage_loss * split ** 3
+    if reverse:
+        vin, outp, outn, firstp, firstn = -vin[::-1], outn[::-1], outp[::-1], firstn[::-1], firstp[::-1]
+    return vin, outp, outn, firstp, firstn
+
+
+def side_share(output):
+    u = output - 0.54
+    return 1 / (1 - 2 * u + 16 * u ** 2)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_side_profiles_of_a_known_second_stage(reverse):
+    level, share, operating = model_fit.side_profiles(*stage_sweep(reverse=reverse))
+    assert operating == pytest.approx(0.54, abs=1e-9)
+    inside = np.abs(level - 0.54) < 0.3
+    assert np.allclose(share[inside], side_share(level[inside]), rtol=2e-3)
+    # the low side loses more than the high side at the same distance
+    assert side_share(0.34) < side_share(0.74)
+
+
+def test_side_profiles_lay_the_first_stage_loss_on_both_sides():
+    vin, outp, outn, firstp, firstn = stage_sweep(first_stage_loss=4.0)
+    level, share, operating = model_fit.side_profiles(vin, outp, outn, firstp, firstn)
+    count = outp.size
+    whole = np.abs(np.gradient(outp - outn, vin))
+    whole_loss = whole[count // 2] / whole - 1
+    mean_loss = (1 / share[:count] - 1 + 1 / share[count:] - 1) / 2
+    k = np.flatnonzero(np.abs(outp - outn - 0.5) < 1e-3)[0]
+    assert mean_loss[k] == pytest.approx(whole_loss[k], rel=1e-3)
+    # each side keeps its second stage's part of the loss
+    second_p, second_n = 1 / side_share(outp[k]) - 1, 1 / side_share(outn[k]) - 1
+    assert (1 / share[k] - 1) / (1 / share[count + k] - 1) == pytest.approx(second_p / second_n, rel=1e-2)
+    assert mean_loss[k] > (second_p + second_n) / 2 * 1.05
+
+
+def test_side_profiles_fail_on_garbled_input():
+    vin, outp, outn, firstp, firstn = stage_sweep()
+    broken = outp.copy()
+    broken[10] = np.nan
+    with pytest.raises(model_fit.FitError, match="not finite"):
+        model_fit.side_profiles(vin, broken, outn, firstp, firstn)
+    with pytest.raises(model_fit.FitError, match="must rise"):
+        model_fit.side_profiles(vin[::-1], outp, outn, firstp, firstn)
+    with pytest.raises(model_fit.FitError, match="do not cross"):
+        model_fit.side_profiles(vin, outp + 1, outn, firstp, firstn)
+    with pytest.raises(model_fit.FitError):
+        model_fit.side_profiles(vin[:-1], outp, outn, firstp, firstn)
+
+
+def test_node_pole_of_a_single_pole():
+    gain = -88 / (1 + 1j * FREQUENCY / 570e3)
+    assert model_fit.node_pole(FREQUENCY, gain) == pytest.approx(570e3, rel=1e-3)
+    gain[20] = np.nan
+    with pytest.raises(model_fit.FitError):
+        model_fit.node_pole(FREQUENCY, gain)

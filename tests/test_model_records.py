@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -12,8 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 # The parameters of the model when the fit case was taken. The model gains parameters as the fit
 # grows, so the cases do not read the live source.
-PARAMETERS = ("gain", "pole1_hz", "pole2_hz", "pole2_q", "zero1_s", "zero2_s", "slew_rate", "offset", "cin",
-              "gin", "rout", "swing_high", "swing_low", "cm_gain", "cm_pole_hz")
+PARAMETERS = ("gain", "pole1_hz", "pole2_hz", "pole2_q", "zero1_s", "zero2_s", "slew_rate", "offset",
+              "half_gain_low", "half_gain_high", "loss_power_low", "loss_power_high", "node_pole_hz", "cin",
+              "gin", "rout", "swing_high", "swing_low", "cm_gain", "cm_pole_hz", "cm_offset")
+GAIN, SWING_LOW, ROUT = 1463.8, 0.09709, 447.42
+
+
+LOAD = "* normal-mode load\ncloadp outp 0 2p\ncloadn outn 0 2p\nxwire_outp outp 0 cparasitic C=30f"
 
 
 def corner_folder(tmp_path, fit="model_records_fit.json", header="model_records_header.spice"):
@@ -21,6 +27,7 @@ def corner_folder(tmp_path, fit="model_records_fit.json", header="model_records_
     folder.mkdir()
     shutil.copy(CASES / header, folder / "header.spice")
     shutil.copy(CASES / fit, folder / "fit.json")
+    shutil.copy(CASES / "model_records_thd.sp", folder / "thd_transistors.sp")
     return folder
 
 
@@ -58,8 +65,8 @@ def test_module_without_parameters_fails(tmp_path):
 
 def test_fit_reads_every_parameter():
     fit = model_records.read_fit(CASES / "model_records_fit.json", PARAMETERS)
-    assert fit["gain"] == pytest.approx(1467.7)
-    assert fit["swing_low"] == pytest.approx(0.0971)
+    assert fit["gain"] == pytest.approx(GAIN)
+    assert fit["swing_low"] == pytest.approx(SWING_LOW)
 
 
 def test_garbled_fit_fails():
@@ -83,17 +90,42 @@ def test_fit_without_a_parameter_fails(tmp_path):
 
 @pytest.mark.parametrize("value", ["NaN", "null", '"fast"', "true"])
 def test_fit_with_a_value_that_is_no_number_fails(tmp_path, value):
-    text = (CASES / "model_records_fit.json").read_text().replace('"rout": 459.7', f'"rout": {value}')
+    text = re.sub(r'"rout": [^,\n]+', f'"rout": {value}', (CASES / "model_records_fit.json").read_text())
     path = tmp_path / "fit.json"
     path.write_text(text)
     with pytest.raises(RecordError, match="rout"):
         model_records.read_fit(path, PARAMETERS)
 
 
-def test_corner_joins_header_and_fit(tmp_path):
+def test_corner_joins_header_fit_and_load(tmp_path):
     corner = model_records.read_corner(corner_folder(tmp_path), PARAMETERS)
     assert (corner.name, corner.vdd, corner.temp) == ("ss_hot", 1.08, 85.0)
-    assert corner.fit["rout"] == pytest.approx(459.7)
+    assert corner.fit["rout"] == pytest.approx(ROUT)
+    assert corner.load.splitlines() == ["* normal-mode load", "cloadp outp 0 2p", "cloadn outn 0 2p",
+                                        "xwire_outp outp 0 cparasitic C=30f", "xwire_outn outn 0 cparasitic C=30f"]
+
+
+# output load
+
+def test_load_without_its_mark_or_lines_fails(tmp_path):
+    text = (CASES / "model_records_thd.sp").read_text()
+    path = tmp_path / "thd_transistors.sp"
+    path.write_text(text.replace("* normal-mode load\n", ""))
+    with pytest.raises(RecordError, match="no line"):
+        model_records.read_load(path)
+    path.write_text(text.replace("* normal-mode load\n", "* normal-mode load\n\n"))
+    with pytest.raises(RecordError, match="nothing below"):
+        model_records.read_load(path)
+    with pytest.raises(RecordError, match="missing"):
+        model_records.read_load(tmp_path / "none.sp")
+
+
+def test_load_in_words():
+    assert model_records.load_summary(LOAD) == "2 pF, 30 fF of wire"
+    window = LOAD + "\nxcut outp outn vdd 0 lomda_window_cut"
+    assert model_records.load_summary(window) == "2 pF, 30 fF of wire, xcut"
+    with pytest.raises(RecordError, match="nothing on OUTP"):
+        model_records.load_summary("* normal-mode load\ncloadn outn 0 2p")
 
 
 def test_fit_at_another_supply_fails(tmp_path):
@@ -139,7 +171,7 @@ def test_long_spectrum_finds_a_known_harmonic():
 
 def corner(name):
     fit = json.loads((CASES / "model_records_fit.json").read_text())
-    return Corner(name, 1.08, 85.0, Path("header.spice"), fit)
+    return Corner(name, 1.08, 85.0, Path("header.spice"), fit, LOAD)
 
 
 def points(names, thd):
@@ -159,18 +191,21 @@ LONG = Spectrum(np.arange(4.0), np.zeros(4), {2: -180.0, 3: -94.5}, -211.8, -154
 def test_document_lists_misses_and_the_comparison():
     names = ["tt", "ss_hot"]
     records = points(names, lambda name, f, vpp: -65.0 if (name, vpp) == ("ss_hot", 1.4) else -90.0)
-    text = model_records.document([corner(name) for name in names], {"tt": 0.88}, records, LONG,
+    text = model_records.document([corner(name) for name in names], {"tt": 0.88}, {"tt": 1.32}, records, LONG,
                                   {"tt": -88.6, "ss_hot": -73.2}, (-70.0, -76.0), Path("fit"), Path("thd"), 600)
     assert "   * - ss_hot\n     - 250\n     - 1.4\n     - -65.0" in text
     assert "   * - ss_hot\n     - -90.0\n     - met, stretch met\n     - -73.2\n     - met, stretch missed" in text
     assert "not read" in text
+    assert ("   * - THD against the transistors at 1 Vpp, 250 kHz (dB)\n     - 1.3\n     - not read" in text)
+    assert ("   * - Load on each output beside the network\n     - 2 pF, 30 fF of wire\n"
+            "     - 2 pF, 30 fF of wire") in text
     assert "``fit``" in text and "``thd``" in text
     assert "-94.5" in text and "-211.8" in text
 
 
 def test_document_without_transistors_says_so():
     records = points(["tt"], lambda name, f, vpp: -90.0)
-    text = model_records.document([corner("tt")], {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
+    text = model_records.document([corner("tt")], {}, {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
     assert "was not run" in text
     assert "     - not run\n     - not run" in text
     assert "No point of either sweep" in text
@@ -179,17 +214,32 @@ def test_document_without_transistors_says_so():
 def test_document_with_a_point_missing_fails():
     records = [point for point in points(["tt"], lambda name, f, vpp: -90.0) if point.frequency_hz != 2e6]
     with pytest.raises(KeyError):
-        model_records.document([corner("tt")], {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
+        model_records.document([corner("tt")], {}, {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
 
 
 def test_document_names_a_failed_signoff_run():
     records = points(["tt"], lambda name, f, vpp: -90.0)
-    text = model_records.document([corner("tt")], {}, records, LONG, {"tt": -88.6}, (-70.0, -76.0), Path("fit"),
+    text = model_records.document([corner("tt")], {}, {}, records, LONG, {"tt": -88.6}, (-70.0, -76.0), Path("fit"),
                                   Path("thd"), 60, {"thd": 1})
     assert "thd bench ended with status 1" in text
 
 
+def test_document_without_the_long_spectrum_says_so():
+    records = points(["ss_hot"], lambda name, f, vpp: -80.0)
+    assert [job.kind for job in model_records.jobs([corner("ss_hot")])].count("long") == 0
+    text = model_records.document([corner("ss_hot")], {}, {}, records, None, {}, (-70.0, -76.0), Path("fit"), None,
+                                  60)
+    assert "The long spectrum at tt was not run" in text
+
+
 # whole command
+
+def test_run_at_an_unknown_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(RecordError, match="unknown corners: tt_hot"):
+        model_records.main(["--work", str(tmp_path / "work"), "--corners", "tt,tt_hot", "--no-thd"])
+    assert not (tmp_path / "work").exists()
+
 
 def test_run_without_its_fit_fails_before_simulating(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lomda import model_fit, wrdata
+from lomda import model_fit, spectrum, wrdata
 
 MODEL = Path(__file__).resolve().parents[1] / "model"
 PARAMETERS = ("gain=1000 pole1_hz=100k pole2_hz=200meg pole2_q=0.5 zero1_s=0 zero2_s=0 slew_rate=50e6 "
@@ -141,3 +141,105 @@ wrdata ac.txt admittance
     assert np.allclose(admittance.real, expected.real, rtol=1e-3)
     assert np.allclose(admittance.imag, expected.imag, rtol=1e-3)
     assert admittance[-1].real / admittance[0].real > 30
+
+
+LAW = {"half_gain_low": 0.3, "half_gain_high": 0.25, "loss_power_low": 4.0, "loss_power_high": 2.5}
+
+
+def law_values(extra=None):
+    return " ".join(f"{name}={value:g}" for name, value in (LAW | (extra or {})).items())
+
+
+def test_gain_profile_keeps_the_small_signal_response(compiled, tmp_path):
+    # the node pole sits one dominant pole above it, where a wrong share of the Miller current
+    # would move the dominant pole by half
+    simulate(compiled, tmp_path, f"""vinp inp 0 dc 0.3 ac 0.5
+vinn inn 0 dc 0.3 ac -0.5
+nlaw vdd 0 inp inn lawp lawn vcmo shaped
+.model shaped lomda_ota {PARAMETERS} {law_values({"node_pole_hz": 200e3})}
+rlawp lawp 0 1meg
+rlawn lawn 0 1meg
+.control
+set num_threads=1
+ac dec 50 1k 1meg
+let gain = (v(lawp)-v(lawn))
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain
+.endc""")
+    data = wrdata.read(tmp_path / "ac.txt")
+    frequency, gain = wrdata.scale(data), np.abs(wrdata.vector(data, "gain"))
+    assert gain[0] == pytest.approx(1000, rel=5e-3)
+    assert np.interp(100e3, frequency, gain) == pytest.approx(1000 / np.sqrt(2), rel=1e-2)
+
+
+def test_open_loop_transfer_follows_the_gain_profile(compiled, tmp_path):
+    simulate(compiled, tmp_path, f"""vcommon common 0 0.3
+vdiff diff 0 0
+ep sp common diff 0 0.5
+en sn common diff 0 -0.5
+nlaw vdd 0 sp sn lawp lawn vcmo shaped
+.model shaped lomda_ota {PARAMETERS} {law_values()}
+rlawp lawp 0 1meg
+rlawn lawn 0 1meg
+.control
+set num_threads=1
+dc vdiff -1.5m 1.5m 2u
+set wr_singlescale
+set wr_vecnames
+wrdata dc.txt v(lawp) v(lawn)
+.endc""")
+    data = wrdata.read(tmp_path / "dc.txt")
+    vin = wrdata.scale(data)
+    output = wrdata.vector(data, "v(lawp)") - wrdata.vector(data, "v(lawn)")
+
+    # The dominant node y needs the first-stage voltage leak(y), the integral of 1 + loss over both
+    # sides, and each output is its side of y through the swing limit.
+    grid = np.linspace(0.12, 1.08, 96001)
+    integral = np.concatenate([[0], np.cumsum(np.diff(grid) * (1 + model_fit.stage_loss(
+        LAW, (grid[1:] + grid[:-1]) / 2, 1.2, 0.1, 0.1)))])
+    middle = 1 + model_fit.stage_loss(LAW, 0.6, 1.2, 0.1, 0.1)
+    node = np.linspace(-0.7, 0.7, 29)
+    leak = (np.interp(0.6 + node / 2, grid, integral) - np.interp(0.6 - node / 2, grid, integral)) / middle
+    w1 = 2 * np.pi * 100e3
+    expected_in = 50e6 / (1000 * w1) * np.arctanh(w1 * leak / 50e6)
+
+    def limit(level):
+        x = (level - 0.6) / 0.5
+        return 0.6 + 0.5 * x / (1 + x ** 12) ** (1 / 12)
+
+    expected_out = limit(0.6 + node / 2) - limit(0.6 - node / 2)
+    assert np.allclose(np.interp(expected_in, vin, output), expected_out, rtol=2e-3, atol=1e-4)
+    # the profile needs a quarter more input at 0.7 V than a flat gain, so the check sees it
+    assert expected_in[-1] > 1.2 * 0.7 / 1000
+
+
+def third_harmonic(compiled, folder, node_pole_hz):
+    simulate(compiled, folder, f"""vinp inp_s 0 sin(0.3 0.125 100k)
+vinn inn_s 0 sin(0.3 -0.125 100k)
+rinp inp_s sp 10k
+rinn inn_s sn 10k
+rfp lawn sp 20k
+rfn lawp sn 20k
+nlaw vdd 0 sp sn lawp lawn vcmo shaped
+.model shaped lomda_ota {PARAMETERS} {law_values({"node_pole_hz": node_pole_hz, "slew_rate": 1e9})}
+.control
+set num_threads=1
+tran 5n 120u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata tran.txt v(lawp) v(lawn)
+.endc""")
+    data = wrdata.read(folder / "tran.txt")
+    signal = wrdata.vector(data, "v(lawp)") - wrdata.vector(data, "v(lawn)")
+    return spectrum.thd(wrdata.scale(data), signal, 100e3, 4).levels_dbc[3]
+
+
+def test_node_pole_weighs_the_lost_gain(compiled, tmp_path):
+    # the first-stage voltage that the lost gain needs draws current through the node's
+    # capacitance as well, so the third harmonic grows by |1 + j 3 f / f_node|, 3 dB here
+    flat = third_harmonic(compiled, tmp_path, 1e12)
+    (tmp_path / "node").mkdir()
+    weighed = third_harmonic(compiled, tmp_path / "node", 300e3)
+    assert flat < -50
+    assert weighed - flat == pytest.approx(20 * np.log10(np.sqrt(2)), abs=0.3)
