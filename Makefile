@@ -22,7 +22,7 @@ setup:
 netlists: $(NETLISTS)
 
 # xschem exits 1 with no netlist when HOME has no .xschem, so it gets a home of its own
-build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile xschem/xschemrc \
 	  --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<

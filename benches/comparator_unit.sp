@@ -1,4 +1,4 @@
-* lomda_comparator unit bench: threshold, decision delay and supply current
+* lomda_comparator unit bench: threshold, decision delay, supply current and wake-up
 * Needs the OSDI models loaded from .spiceinit, and the xschem netlist in
 * build/xschem with its .subckt and .ends lines uncommented.
 * Other corners swap the three .lib sections, .temp and vdd below.
@@ -42,12 +42,16 @@ XMHR TH_REF_MID TH_BIAS 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 XMHOC TH TH_CASCODE TH_MID 0 sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMHO TH_MID TH_BIAS 0 0 sg13_lv_nmos w=2u l=4u ng=1 m=1
 
+* enable, high from the start until the wake-up runs
+Ven EN 0 pulse({vdd} {vdd} 200n 0.2n 0.2n 1 2)
+Venb ENB 0 pulse(0 0 200n 0.2n 0.2n 1 2)
+
 * clock, 20 MHz, through a standard-cell buffer
 Vclk CLOCK_SOURCE 0 pulse(0 {vdd} 20n 0.5n 0.5n 49.5n 100n)
 XCLOCK CLK CLOCK_SOURCE VDD 0 sg13g2_buf_2
 
 * device under test and its next stage
-XDUT VDD_CELL 0 INP INN TAIL TH CLK OUT lomda_comparator
+XDUT VDD_CELL 0 INP INN TAIL TH CLK EN ENB OUT lomda_comparator
 XLOAD OUT_LOAD OUT VDD 0 sg13g2_buf_1
 
 .control
@@ -55,6 +59,8 @@ op
 let vcm_value = v(vdd)/2
 set vcm = "$&vcm_value"
 set half = "$&vcm_value"
+let supply_value = v(vdd)
+set supply = "$&supply_value"
 destroy all
 
 * bisection on the source difference
@@ -90,7 +96,7 @@ while step lt 13
   meas tran out3 find v(out) at=315n
   meas tran vinp find v(inp) at=310n
   meas tran vinn find v(inn) at=310n
-  meas tran vth find v(th) at=310n
+  meas tran vth find v(xdut.inp_g) at=310n
   let pin = vinp - vinn
   let drop = vinp - vth
   let up = (out1 gt $half) + (out2 gt $half) + (out3 gt $half)
@@ -159,11 +165,68 @@ let idd_ua = idd*1e6
 echo "RESULT delay_rise_ns $&delay_rise_ns delay_fall_ns $&delay_fall_ns"
 echo "RESULT held_low $&held_low held_high $&held_high"
 echo "RESULT idd_ua $&idd_ua"
-
-* verdict
 let failed = ($bracket_fail gt 0) + (delay_rise lt 0) + (delay_fall lt 0)
 let failed = failed + (delay_rise gt 10n) + (delay_fall gt 10n)
 let failed = failed + (held_low gt $half) + (held_high lt $half)
+set failed_awake = "$&failed"
+
+* disabled, with the clock held low as in normal mode
+alter @ven[pulse] = [ 0 0 200n 0.2n 0.2n 1 2 ]
+alter @venb[pulse] = [ $supply $supply 200n 0.2n 0.2n 1 2 ]
+alter @vclk[pulse] = [ 0 0 20n 0.5n 0.5n 49.5n 100n ]
+tran 0.1n 300n
+meas tran idd_off avg i(vmeter) from=100n to=300n
+let idd_off_na = idd_off*1e9
+echo "RESULT idd_off_na $&idd_off_na"
+set idd_off_value = "$&idd_off_na"
+
+* wake-up
+* EN rises at 200 ns, 20 ns before a clock edge. The source difference sits 1 mV beyond the
+* threshold, above and then below, and the decisions of the edges at 220 to 920 ns are read
+* 95 ns after each edge. A failed measure leaves its old value in a loop, so each is preset.
+alter @ven[pulse] = [ 0 $supply 200n 0.2n 0.2n 1 2 ]
+alter @venb[pulse] = [ $supply 0 200n 0.2n 0.2n 1 2 ]
+alter @vclk[pulse] = [ 0 $supply 20n 0.5n 0.5n 49.5n 100n ]
+set last_wrong = -1
+set lost = 0
+destroy all
+foreach side 1 -1
+  let diff = $source_value + $side*1m
+  let vp = $vcm + diff/2
+  let vn = $vcm - diff/2
+  alter @vinp[pulse] = [ $&vp $&vp 90n 1n 1n 99n 200n ]
+  alter @vinn[pulse] = [ $&vn $&vn 90n 1n 1n 99n 200n ]
+  tran 0.05n 1.02u
+  let expected = $side gt 0
+  let last = $last_wrong
+  let missing = $lost
+  let edge = 0
+  while edge lt 8
+    let at_time = 315n + edge*100n
+    set at_value = "$&at_time"
+    let decision = -1
+    meas tran decision find v(out) at=$at_value
+    if decision lt 0
+      let missing = missing + 1
+    end
+    let high = decision gt $half
+    if high ne expected
+      if edge gt last
+        let last = edge
+      end
+    end
+    let edge = edge + 1
+  end
+  set last_wrong = "$&last"
+  set lost = "$&missing"
+  destroy all
+end
+let wake_ns = 20 + 100*($last_wrong + 1)
+echo "RESULT wake_ns $&wake_ns last_wrong_edge $last_wrong lost_reads $lost"
+
+* verdict
+* Disabled, the cell may draw leakage only, well under 1 uA against its 40 uA.
+let failed = $failed_awake + ($lost gt 0) + ($last_wrong ge 7) + ($idd_off_value gt 1000)
 if failed gt 0
   echo "RESULT FAIL"
   quit 1

@@ -13,15 +13,20 @@ from lomda import netlist  # noqa: E402
 ROOT = Path.cwd()
 LEVELS = [ROOT / "spice" / f"{name}.spice" for name in ("lomda_ota", "lomda_feedback", "lomda_window")]
 PREFIX = "xota"
-BENCH = """* normal mode with the window idle, inputs at the common mode from 1 kohm sources
+BENCH = """* normal mode, inputs at the common mode from 1 kohm sources
 .include {root}/benches/normal_mode.inc
 vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 
+* The window's tail and threshold sinks carry current only in test mode, so the window is
+* enabled here (its clock held low) while the feedback network stays in normal mode.
+vwindow_en window_en 0 {{vdd}}
+vwindow_enb window_enb 0 0
+
 xota vdd 0 sump sumn outp outn outp outn vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota
 xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
-xwindow vdd 0 outp outn cmp_clk tail_hi tail_lo th_hi th_lo hi lo lomda_window
+xwindow vdd 0 outp outn cmp_clk window_en window_enb tail_hi tail_lo th_hi th_lo hi lo lomda_window
 cloadp outp 0 2p
 cloadn outn 0 2p
 """

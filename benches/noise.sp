@@ -1,7 +1,7 @@
-Lomda noise: closed-loop output noise density, normal mode with the window idle
+Lomda noise: closed-loop output noise density, normal mode with the window off
 * ngspice has no periodic noise analysis and its devices are silent in a transient, so this is
-* an estimate from .noise at the operating point with the comparator clock held low. The
-* clocked comparators add noise that it does not see.
+* an estimate from .noise at the operating point. In normal mode the window is off and its
+* clock is held low.
 .include ../spice/lomda_analog.spice
 .include ../spice/lomda_ota.spice
 .include ../spice/lomda_feedback.spice

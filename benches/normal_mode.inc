@@ -1,4 +1,4 @@
-* Lomda bench supply and references, normal mode with the window idle
+* Lomda bench supply and references, normal mode with the window off
 
 * supply and references
 vdd vdd 0 {vdd}
@@ -8,7 +8,7 @@ rvcmi vcmi_s vcmi 100
 vcmi vcmi_s 0 0.2
 iref vdd iref 10u
 
-* test switches off, comparator clock held low
+* test mode and window off, comparator clock held low
 rten ten_s ten 100
 vten ten_s 0 0
 rtenb tenb_s tenb 100

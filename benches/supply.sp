@@ -20,9 +20,12 @@ tran 1n 9.5u
 meas tran idd_normal avg i(vdd) from=2u to=7u
 meas tran idd_test avg i(vdd) from=7.2u to=9.2u
 meas tran done_level find v(done) at=9.4u
-let idd_ma = -1000*idd_normal
+let idd_normal_ma = -1000*idd_normal
+let idd_test_ma = -1000*idd_test
+print idd_normal_ma idd_test_ma
+let idd_ma = idd_normal_ma
 print idd_ma
-let idd_ma = -1000*idd_test
+let idd_ma = idd_test_ma
 print idd_ma
 print done_level
 .endc

@@ -203,3 +203,12 @@ inverters conduct (0.16 mA a latch at ff, 1.32 V, -40 C); the first test sequenc
 test mode read right. A part's latches fall to one side from noise as the supply comes up. The
 supply bench now starts both latches in the state that a decision inside the window leaves, and
 the two modes read 1.587 and 1.588 mA at tt.
+
+Comparator netlist with its old ports
+-------------------------------------
+When the comparator took its enable pins EN and ENB, xschem exited with code 10 and printed
+nothing, because it writes a leaf's ports in the order of the leaf's symbol, and the comparator's
+hand-drawn symbol still had the eight old pins. It wrote the netlist anyway, with the new switches
+under the old port line, and the next make took that file as up to date. The comparator's symbol
+is now typed out by xschem/make_symbols.py like the other leaves', each leaf netlist depends on
+its symbol, and a test checks that the symbol and the schematic have the same pins.

@@ -8,11 +8,11 @@ T {Preamplifier} -20 -160 0 0 0.4 0.4 {}
 T {Offset sigma: pair 0.46, latch 0.25, loads 0.04, total 0.53 mV} 200 -150 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R_TH w=2e-6 l=20.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=p1 lab=INP}
-C {lab_pin.sym} 0 30 0 1 {name=p2 lab=TH}
+C {lab_pin.sym} 0 30 0 1 {name=p2 lab=INP_RES}
 T {2.7k, 13.5 mV at 5 uA} -20 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R_MATCH w=2e-6 l=20.62e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=p150 lab=INN}
-C {lab_pin.sym} 0 230 0 1 {name=p151 lab=INN_G}
+C {lab_pin.sym} 0 230 0 1 {name=p151 lab=INN_RES}
 T {Matches R_TH, so latch kick-back reaches both gates through the same impedance.
 Without it the trip fell from 13.5 to 11.7 mV in the window.} -20 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RL1 w=2e-6 l=193e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -26,17 +26,17 @@ Gain 8.5 at tt, near 11 at ss cold.
 386 um2 each, pair 0.1 %, 0.04 mV} 180 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=1.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=p7 lab=PRE_N}
-C {lab_pin.sym} 580 0 0 0 {name=p8 lab=TH}
-C {lab_pin.sym} 620 30 0 1 {name=p9 lab=TAIL}
+C {lab_pin.sym} 580 0 0 0 {name=p8 lab=INP_G}
+C {lab_pin.sym} 620 30 0 1 {name=p9 lab=PAIR_SOURCE}
 C {lab_pin.sym} 620 0 0 1 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2 l=1.5u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=p11 lab=PRE_P}
 C {lab_pin.sym} 780 0 0 0 {name=p12 lab=INN_G}
-C {lab_pin.sym} 820 30 0 1 {name=p13 lab=TAIL}
+C {lab_pin.sym} 820 30 0 1 {name=p13 lab=PAIR_SOURCE}
 C {lab_pin.sym} 820 0 0 1 {name=p14 lab=VSS}
 T {144 um2: 3.9/12 x 1.41 = 0.46 mV.
 gm/ID 26, Vgs 0.31 V at ss cold,
-so TAIL sits near 0.22 V there.
+so PAIR_SOURCE sits near 0.22 V there.
 Long L keeps the 2 nm error at 0.13 %} 580 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=p15 lab=PRE_N}
@@ -85,6 +85,50 @@ C {lab_pin.sym} 1220 300 0 1 {name=p46 lab=VDD}
 T {L = 0.3 um holds the 2 nm length error to 0.7 %.
 Pairs of 5 and 2.8 mV, divided by the
 input pair's integration and the preamp} 580 360 0 0 0.2 0.2 {}
+T {Enable} 1300 -160 0 0 0.4 0.4 {}
+T {With EN low the gates are cut from R_TH and R_MATCH and held at VSS, and the tail and threshold
+sinks are cut at their drains. The cell then draws no current, and each output sees only a
+resistor ending in switch drains, whatever the signal.} 1300 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MSW_INP l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=p152 lab=INP_RES}
+C {lab_pin.sym} 1380 0 0 0 {name=p153 lab=EN}
+C {lab_pin.sym} 1420 30 0 1 {name=p154 lab=INP_G}
+C {lab_pin.sym} 1420 0 0 1 {name=p155 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MSW_INN l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=p156 lab=INN_RES}
+C {lab_pin.sym} 1580 0 0 0 {name=p157 lab=EN}
+C {lab_pin.sym} 1620 30 0 1 {name=p158 lab=INN_G}
+C {lab_pin.sym} 1620 0 0 1 {name=p159 lab=VSS}
+T {Long, so it conducts at VCMO with 1.08 V on its gate at ss, -40 C:
+680 ohm there, against 54 kohm for a 0.13 um device of the same W/L.
+No DC flows through it, and both inputs get the same switch} 1380 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 0 0 0 {name=MHOLD_INP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 1 {name=p160 lab=INP_G}
+C {lab_pin.sym} 1880 0 0 0 {name=p161 lab=ENB}
+C {lab_pin.sym} 1920 30 0 1 {name=p162 lab=VSS}
+C {lab_pin.sym} 1920 0 0 1 {name=p163 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MHOLD_INN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=p164 lab=INN_G}
+C {lab_pin.sym} 2080 0 0 0 {name=p165 lab=ENB}
+C {lab_pin.sym} 2120 30 0 1 {name=p166 lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=p167 lab=VSS}
+T {Minimum size, since they only
+hold the gates at VSS} 1880 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSW_TH l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=p168 lab=INP_RES}
+C {lab_pin.sym} 2380 0 0 0 {name=p169 lab=EN}
+C {lab_pin.sym} 2420 30 0 1 {name=p170 lab=TH}
+C {lab_pin.sym} 2420 0 0 1 {name=p171 lab=VSS}
+T {Carries the 5 uA threshold current. Its 45 mV
+drop at ss, -40 C comes out of the threshold
+cascode's headroom, not out of the threshold} 2380 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MSW_TAIL l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=p172 lab=PAIR_SOURCE}
+C {lab_pin.sym} 2680 0 0 0 {name=p173 lab=EN}
+C {lab_pin.sym} 2720 30 0 1 {name=p174 lab=TAIL}
+C {lab_pin.sym} 2720 0 0 1 {name=p175 lab=VSS}
+T {Short and wide: 7 mV at 40 uA at ss, -40 C,
+taken from the tail sink's 90 mV of margin} 2680 60 0 0 0.2 0.2 {}
 T {Precharge} -20 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=p47 lab=VDD}
@@ -222,4 +266,6 @@ C {ipin.sym} -300 -110 0 0 {name=p142 lab=INN}
 C {iopin.sym} -300 -80 0 0 {name=p143 lab=TAIL}
 C {iopin.sym} -300 -50 0 0 {name=p144 lab=TH}
 C {ipin.sym} -300 -20 0 0 {name=p145 lab=CLK}
-C {opin.sym} -300 10 0 0 {name=p146 lab=OUT}
+C {ipin.sym} -300 10 0 0 {name=p176 lab=EN}
+C {ipin.sym} -300 40 0 0 {name=p177 lab=ENB}
+C {opin.sym} -300 70 0 0 {name=p146 lab=OUT}

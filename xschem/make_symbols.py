@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the box symbols of the op-amp leaf cells, one pin a port in netlist order."""
+"""Types out the box symbols of the leaf cells, one pin a port in netlist order."""
 from pathlib import Path
 
 CELLS = {
@@ -11,6 +11,8 @@ CELLS = {
                      ("VBP", "in")],
     "lomda_cmfb": [("VDD", "inout"), ("VSS", "inout"), ("SENSEP", "in"), ("SENSEN", "in"), ("VCMO", "in"), ("VBN", "in"),
                    ("VBP", "in"), ("LREF", "inout")],
+    "lomda_comparator": [("VDD", "inout"), ("VSS", "inout"), ("INP", "in"), ("INN", "in"), ("TAIL", "inout"),
+                         ("TH", "inout"), ("CLK", "in"), ("EN", "in"), ("ENB", "in"), ("OUT", "out")],
 }
 
 
