@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 from lomda import model_fit, netlist, post, spectrum, wrdata  # noqa: E402
 
 ROOT = Path.cwd()
-LEVELS = [ROOT / "spice" / f"{name}.spice" for name in ("lomda_ota", "lomda_feedback")]
+LEVELS = [ROOT / "spice" / f"{name}.spice" for name in ("lomda_ota", "lomda_feedback", "lomda_window")]
 
 # Small closed-loop step, 0.1 V differential at the output on a 1 ns edge. We keep it this small
 # because the agreement must rest on the fitted poles, zeros and input admittance alone. At tt with
@@ -57,9 +57,11 @@ LOAD = """* normal-mode load
 cloadp outp 0 2p
 cloadn outn 0 2p
 xwire_outp outp 0 cparasitic C=30f
-xwire_outn outn 0 cparasitic C=30f"""
+xwire_outn outn 0 cparasitic C=30f
+xwindow vdd 0 outp outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window"""
 
-# window bias currents are drawn from VDD, so no deck hangs the window on the outputs
+# The model has no window sinks, so resistors from VDD hold the window's bias pins in every deck.
+# The window's switches are open in normal mode, and no bias current reaches the outputs.
 SUPPLY = """.include {root}/benches/normal_mode.inc
 rthp vdd th_hi 2.7k
 rthn vdd th_lo 2.7k

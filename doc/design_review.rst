@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases through it by hand and reported only faults they could show. A second
 reading of the plan added case C1, and a review of the first whole circuit, read as landed and run
-on its own benches at the corners and at crossings, added cases F1 to F3. The table keeps each
+on its own benches at the corners and at crossings, added cases F1 to F3. A review of the drawn
+core, the model and the flow, run on its own CI, added cases G1 to G4. The table keeps each
 case, how serious it was, what changed in the design and which run covers it. Figures are from the
 CI run of ``signoff run`` with the core extracted, unless a row names another run.
 
@@ -134,3 +135,42 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
        shorter L halves the capacitance on LREF.
      - row phase_margin_cm at every corner (ff_hot is now one), and the crossings (57.2 degrees at
        ss_hot_bcs, 52.6 degrees at ff_hot_hv)
+   * - G1
+     - The merged extraction was not Magic's. Magic writes pre_layout=0 on every finger, and the
+       merge dropped it, so each merged device fell back to the kit's pre_layout=1 and counted its
+       overlap capacitance a second time on top of the extracted wiring. The gain-bandwidth read
+       158 MHz at tt instead of 168 MHz, the common-mode phase margin 53.6 degrees at ff_hot
+       instead of 56.4, and the model was fitted to that netlist.
+     - moderate
+     - ``layout/merge_fingers.py`` carries every instance parameter that is not a size onto the
+       merged device, and refuses a group whose fingers disagree on one, or a finger with m.
+     - pytest cases in ``tests/test_merge_fingers.py``: pre_layout=0 on every merged device, and
+       fingers that disagree are refused. The ac bench on the corrected extraction at 47fec07
+       (``signoff sim ... ac``, outside CI) read 167.7 MHz at tt and 56.4 degrees at ff_hot. Every
+       row of the CI run named in the README runs on it.
+   * - G2
+     - WINDOW_CASE
+     - moderate
+     - WINDOW_FIX
+     - WINDOW_RUN
+   * - G3
+     - The offset row could pass a broken part. The offset deck took (v(outp) - v(outn)) / 3 from
+       the operating point, so a mismatch sample stuck with both outputs at a rail read 0 mV and
+       lowered the sigma.
+     - moderate
+     - The deck compares the output common mode with VCMO. A sample more than 20 mV away prints an
+       offset of 1000 mV, which fails the row whatever the other samples read.
+     - ``tests/test_offset_bench.py`` runs the committed deck on a stand-in part: outputs at a
+       rail, or 25 mV off VCMO, must print 1000 mV, and a part 15 mV off keeps its offset. In the
+       50 samples at tt the common-mode error was 0.17 to 9.4 mV (``signoff sim ... offset`` at
+       7db1ee0, outside CI).
+   * - G4
+     - The screen's injected offset replaced the input devices' own mismatch. ``alter
+       @...[delvto]=x`` overwrote the kit's draw, so the INP half of the pair's own offset was lost
+       from every mismatch sample (own-offset sigma 0.44 to 0.46 mV in 10-sample runs at ss_cold
+       and ff_hot, against 0.70 mV from the offset row).
+     - minor
+     - The screen reads each INP device's drawn delvto and alters it to the drawn value plus the
+       shift.
+     - ``tests/test_screen.py`` checks the generated lines and runs them in ngspice on two devices
+       with drawn thresholds of +2 and -3 mV. Row screen_trip_mismatch, rerun in CI: SCREEN_MISMATCH

@@ -256,3 +256,12 @@ Model records stopped at the plots
 A records run at tt stopped after 2.5 minutes of simulation because matplotlib was not installed
 (it is in doc/requirements.txt, not in the CI's requirements). The records now check for it
 before the model runs.
+
+Comparator netlist with its old ports
+-------------------------------------
+When the comparator took its enable pins EN and ENB, xschem exited with code 10 and printed
+nothing, because it writes a leaf's ports in the order of the leaf's symbol, and the comparator's
+hand-drawn symbol still had the eight old pins. It wrote the netlist anyway, with the new switches
+under the old port line, and the next make took that file as up to date. The comparator's symbol
+is now typed out by xschem/make_symbols.py like the other leaves', each leaf netlist depends on
+its symbol, and a test checks that the symbol and the schematic have the same pins.
