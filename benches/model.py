@@ -50,23 +50,27 @@ THD_MAX_STEP = 5e-9
 THD_CYCLES = 4
 THD_VECTOR = "v(outp)-v(outn)"
 
-# Normal-mode load on each output beside the feedback network: 2 pF and the output wire of
-# lomda_analog. Every deck takes it from here, and the model records read it back from the
-# THD decks below its first line.
+# Normal-mode load on each output beside the feedback network: 2 pF, the output wire of
+# lomda_analog and the window, off. Every deck takes it from here, and the model records read it
+# back from the THD decks below its first line. The model has no window sinks, so resistors from
+# VDD hold the window's bias pins. The window's switches are open in normal mode, and no bias
+# current reaches the outputs.
+#
+# The window's hold latches have no reset, and an operating point can leave them at their balance
+# point, where no part sits. They start decided, as a part's settle from noise at power-up.
 LOAD = """* normal-mode load
 cloadp outp 0 2p
 cloadn outn 0 2p
 xwire_outp outp 0 cparasitic C=30f
 xwire_outn outn 0 cparasitic C=30f
-xwindow vdd 0 outp outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window"""
-
-# The model has no window sinks, so resistors from VDD hold the window's bias pins in every deck.
-# The window's switches are open in normal mode, and no bias current reaches the outputs.
-SUPPLY = """.include {root}/benches/normal_mode.inc
+xwindow vdd 0 outp outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window
+.nodeset v(xwindow.xhi.q)=0 v(xwindow.xhi.qb)={vdd} v(xwindow.xlo.q)=0 v(xwindow.xlo.qb)={vdd}
 rthp vdd th_hi 2.7k
 rthn vdd th_lo 2.7k
 rtailp vdd tail_hi 10k
-rtailn vdd tail_lo 10k
+rtailn vdd tail_lo 10k"""
+
+SUPPLY = """.include {root}/benches/normal_mode.inc
 """
 TRANSISTORS = "xota vdd 0 {inp} {inn} {outp} {outn} {sensep} {sensen} vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota"
 # IREF has no sink in the model, so a resistor holds its node
@@ -78,6 +82,10 @@ riref iref 0 50k"""
 # only, and take the tone and the large step through 1 F. Probes sit between the op-amp's outputs
 # and their loads. A third ac run holds both outputs with 1 F, which leaves the first-stage nodes
 # (D1P, D1N) with their own conductance and capacitance, the Miller capacitors included.
+#
+# Beside 1 F and 1 MH the matrix spans too many decades for the default pivot choice. With the
+# window on the outputs the large step stopped with 'timestep too small' on VCMO at ss, -40 C, so
+# the step runs with a stricter pivot threshold (the same record as KLU, to 0.01 %).
 OPEN = """{supply}
 vin in_s 0 0.2
 rsp in_s inp 1k
@@ -125,6 +133,7 @@ let node = (v(xota.d1p)-v(xota.d1n))/(v(sump)-v(sumn))
 wrdata node_ac.txt node
 alter choldp=1e-18
 alter choldn=1e-18
+option pivtol=1e-11 pivrel=1e-2
 tran 0.02n {stop} 0 0.02n
 wrdata slew.txt v(outp) v(outn)
 .endc

@@ -265,3 +265,15 @@ hand-drawn symbol still had the eight old pins. It wrote the netlist anyway, wit
 under the old port line, and the next make took that file as up to date. The comparator's symbol
 is now typed out by xschem/make_symbols.py like the other leaves', each leaf netlist depends on
 its symbol, and a test checks that the symbol and the schematic have the same pins.
+
+Model bench's open-loop step stopped with the window on the outputs
+-------------------------------------------------------------------
+Once the model bench loaded the outputs with the window in its off state, the large open-loop
+step stopped with 'timestep too small' on VCMO at tt and at ss, -40 C, at the first point of the
+input's edge. Each comparator alone ran, a smaller time step, other integration orders and 100
+Newton iterations a point did not help, and a 1 uF drive in place of 1 F failed even without the
+window. The deck drives the inputs through 1 F and closes the loop at DC through 1 MH, so its
+matrix spans many decades, and the default pivot threshold picked a pivot that left it singular.
+The step now runs with pivtol=1e-11 and pivrel=1e-2, which gave the same record as the KLU solver
+(67.51 V/us at ss, -40 C, against 67.42 V/us without the window). The hold latches, which an
+operating point can leave at their balance point, start decided.

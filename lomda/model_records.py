@@ -50,7 +50,9 @@ RUN_TIMEOUT_S = 1200
 
 DECK = """* Lomda model record, {title}
 .include {header}
+.include {cells}
 .include {root}/spice/lomda_feedback.spice
+.include {root}/spice/lomda_window.spice
 .include {root}/benches/normal_mode.inc
 .options {options}
 
@@ -193,12 +195,18 @@ def load_summary(load):
     parts = []
     for line in load.splitlines():
         words = line.split()
-        if not words or line.startswith("*") or "outp" not in [word.lower() for word in words[1:3]]:
+        if not words or line.startswith(("*", ".")):
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word][:-1] if words[0][0].lower() == "x" else \
+            [word.lower() for word in words[1:3]]
+        if "outp" not in nodes:
             continue
         if words[0][0].lower() == "c" and len(words) >= 4:
             parts.append(value(words[3]))
         elif len(words) >= 5 and words[3].lower() == "cparasitic" and words[4].lower().startswith("c="):
             parts.append(f"{value(words[4][2:])} of wire")
+        elif [word for word in words if "=" not in word][-1].lower() == "lomda_window":
+            parts.append("the window, off")
         else:
             parts.append(words[0])
     if not parts:
@@ -272,7 +280,8 @@ def deck(corner, parameters, root, frequency, vpp, cycles, steps_per_cycle, titl
     period = 1 / frequency
     source = vpp / CLOSED_GAIN / 4
     values = " ".join(f"{name}={corner.fit[name]:.10g}" for name in parameters)
-    return DECK.format(title=title, header=corner.header.resolve(), root=root, options=OPTIONS, load=corner.load,
+    return DECK.format(title=title, header=corner.header.resolve(), cells=corner.header.with_name("cells.spice").resolve(),
+                       root=root, options=OPTIONS, load=corner.load,
                        source=f"{source:.10g}", minus=f"{-source:.10g}", frequency=f"{frequency:.10g}",
                        parameters=values, step=f"{period / steps_per_cycle:.6g}",
                        stop=f"{(settle_cycles(frequency) + cycles) * period:.10g}")

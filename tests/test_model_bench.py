@@ -67,4 +67,11 @@ def test_load_is_the_product_normal_mode_load(bench):
     wire = re.search(r"^xwire_outp OUTP VSS cparasitic C=(\S+)$", (ROOT / "spice" / "lomda_analog.spice").read_text(),
                      re.M)
     assert f"xwire_outp outp 0 cparasitic C={wire[1]}" in bench.LOAD
-    assert model_records.load_summary(bench.LOAD) == "2 pF, 30 fF of wire"
+    assert model_records.load_summary(bench.LOAD) == "2 pF, 30 fF of wire, the window, off"
+    # the window as lomda_analog wires it, in normal mode (TEST_EN low, comparator clock low)
+    window = re.search(r"^xwindow (.*) lomda_window$", (ROOT / "spice" / "lomda_analog.spice").read_text(), re.M)
+    pins = window[1].lower().split()
+    assert bench.LOAD.count("lomda_window") == 1
+    used = re.search(r"^xwindow (.*) lomda_window$", bench.LOAD, re.M)[1].split()
+    assert len(used) == len(pins)
+    assert dict(zip(pins, used))["test_en"] == "ten" and dict(zip(pins, used))["cmp_clk"] == "cmp_clk"

@@ -124,6 +124,12 @@ def test_load_in_words():
     assert model_records.load_summary(LOAD) == "2 pF, 30 fF of wire"
     window = LOAD + "\nxcut outp outn vdd 0 lomda_window_cut"
     assert model_records.load_summary(window) == "2 pF, 30 fF of wire, xcut"
+    off = LOAD + "\nxwindow vdd 0 outp outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window" \
+        "\n.nodeset v(xwindow.xhi.q)=0\nrthp vdd th_hi 2.7k"
+    assert model_records.load_summary(off) == "2 pF, 30 fF of wire, the window, off"
+    # the window on OUTN alone is no load on OUTP
+    other = LOAD + "\nxwindow vdd 0 outn outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window"
+    assert model_records.load_summary(other) == "2 pF, 30 fF of wire"
     with pytest.raises(RecordError, match="nothing on OUTP"):
         model_records.load_summary("* normal-mode load\ncloadn outn 0 2p")
 
