@@ -196,7 +196,7 @@ def noise():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title("Differential output noise at the five corners, .noise estimate with the window idle,\n"
+    axis.set_title("Differential output noise at the five corners, .noise estimate with the window off,\n"
                    "extracted core", fontsize=9)
     figure.tight_layout()
     footer(figure)
