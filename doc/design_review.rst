@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 They worked concrete cases through it by hand and reported only faults they could show. A second
 reading of the plan added case C1, and a review of the first whole circuit, read as landed and run
 on its own benches at the corners and at crossings, added cases F1 to F3. A review of the drawn
-core, the model and the flow, run on its own CI, added cases G1 to G4. The table keeps each
+core, the model and the flow, run on its own CI, added cases G1 to G4, and a review of the plan
+for the second gain setting and the window off in normal mode added H1 and H2. The table keeps each
 case, how serious it was, what changed in the design and which run covers it. Figures are from the
 CI run of ``signoff run`` with the core extracted, unless a row names another run.
 
@@ -149,10 +150,43 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
        (``signoff sim ... ac``, outside CI) read 167.7 MHz at tt and 56.4 degrees at ff_hot. Every
        row of the CI run named in the README runs on it.
    * - G2
-     - WINDOW_CASE
+     - The window was powered and hung on the outputs in normal mode. Its preamp tails never
+       switched off, and at a large differential output the conducting preamp device went into
+       triode, so each output carried 0.5 to 3.4 pF that flipped with the signal, and 80 uA was
+       spent for nothing. The model was fitted without the window.
      - moderate
-     - WINDOW_FIX
-     - WINDOW_RUN
+     - Outside TEST_EN each comparator's preamp gates are cut from R_TH and R_MATCH by identical
+       20/1 um NMOS switches and held at VSS beyond them, and its tail and threshold sinks are
+       switched at their drains (case H2). Each output then sees one 2.7 kohm resistor into a
+       floating node. The model bench loads the outputs with the window off.
+     - THD at 1 Vpp and 1 MHz at tt, one run each of the thd bench with its tone at 1 MHz, outside
+       CI: -72.8 dBc with the window as built (47fec07) and -79.9 dBc with the window off. The
+       comparator unit bench at ss_cold draws 0.06 nA with the window off. The supply row prints
+       both modes, and the screen and gain rows run with the window as the IP drives it.
+   * - H1
+     - THD at a gain of 4, ss_hot, 1 Vpp, 250 kHz. The noise gain rises from 3 to 5 and takes 4.4 dB
+       of loop gain, and a trial with the feedback string doubled read -68.3 dBc. A Miller
+       capacitance that shrinks at a gain of 4 would take the common-mode margin at ff_hot to
+       about 43 degrees.
+     - serious
+     - Not built yet. The remedy may not touch the common-mode loop, and the plan tries a shorter,
+       wider second-stage driver first.
+     - open: programmable_gain stands in ``signoff/pending`` until the second gain setting is built
+       with its rows at a gain of 4
+   * - H2
+     - The window off in normal mode, read literally. Gates clamped while the 2.7 kohm threshold
+       and matching resistors stay on the outputs load each output with 1.35 kohm and cost about
+       15 dB of open-loop gain. A switch at the window's input pins carries the 5 uA threshold
+       current and adds its resistance to the threshold. A minimum-length transmission gate cannot
+       conduct at VCMO at ss, -40 C.
+     - serious
+     - The switches sit between each preamp gate and its resistor, where no DC flows. They are long
+       NMOS devices (20/1 um, 680 ohm at VCMO at ss, -40 C, 1.08 V), the same on both inputs. The
+       threshold sink's switch carries the 5 uA in series with the sink, so its drop (45 mV) comes
+       out of the sink's headroom, not out of the threshold.
+     - screen rows at every corner with the window waking from off (screen_trip, screen_power_up,
+       screen_trip_mismatch). At ss_cold, the first corner run, the trip stayed at 4.80 mV. Gain
+       row with the window off at every corner.
    * - G3
      - The offset row could pass a broken part. The offset deck took (v(outp) - v(outn)) / 3 from
        the operating point, so a mismatch sample stuck with both outputs at a rail read 0 mV and

@@ -42,19 +42,25 @@ rloadn outn 0 1meg
     return done.stdout
 
 
-def test_gain_and_dominant_pole(compiled, tmp_path):
-    simulate(compiled, tmp_path, """vinp inp 0 dc 0.3 ac 0.5
+def differential_gain(compiled, folder, circuit="", outputs=("outp", "outn")):
+    """Magnitude of the differential gain against frequency, inputs at 0.3 V."""
+    simulate(compiled, folder, f"""vinp inp 0 dc 0.3 ac 0.5
 vinn inn 0 dc 0.3 ac -0.5
+{circuit}
 .control
 set num_threads=1
 ac dec 50 1k 1meg
-let gain = (v(outp)-v(outn))
+let gain = (v({outputs[0]})-v({outputs[1]}))
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt gain
 .endc""")
-    data = wrdata.read(tmp_path / "ac.txt")
-    frequency, gain = wrdata.scale(data), np.abs(wrdata.vector(data, "gain"))
+    data = wrdata.read(folder / "ac.txt")
+    return wrdata.scale(data), np.abs(wrdata.vector(data, "gain"))
+
+
+def test_gain_and_dominant_pole(compiled, tmp_path):
+    frequency, gain = differential_gain(compiled, tmp_path)
     assert gain[0] == pytest.approx(1000, rel=5e-3)
     assert np.interp(100e3, frequency, gain) == pytest.approx(1000 / np.sqrt(2), rel=1e-2)
 
@@ -153,22 +159,10 @@ def law_values(extra=None):
 def test_gain_profile_keeps_the_small_signal_response(compiled, tmp_path):
     # the node pole sits one dominant pole above it, where a wrong share of the Miller current
     # would move the dominant pole by half
-    simulate(compiled, tmp_path, f"""vinp inp 0 dc 0.3 ac 0.5
-vinn inn 0 dc 0.3 ac -0.5
-nlaw vdd 0 inp inn lawp lawn vcmo shaped
+    frequency, gain = differential_gain(compiled, tmp_path, f"""nlaw vdd 0 inp inn lawp lawn vcmo shaped
 .model shaped lomda_ota {PARAMETERS} {law_values({"node_pole_hz": 200e3})}
 rlawp lawp 0 1meg
-rlawn lawn 0 1meg
-.control
-set num_threads=1
-ac dec 50 1k 1meg
-let gain = (v(lawp)-v(lawn))
-set wr_singlescale
-set wr_vecnames
-wrdata ac.txt gain
-.endc""")
-    data = wrdata.read(tmp_path / "ac.txt")
-    frequency, gain = wrdata.scale(data), np.abs(wrdata.vector(data, "gain"))
+rlawn lawn 0 1meg""", ("lawp", "lawn"))
     assert gain[0] == pytest.approx(1000, rel=5e-3)
     assert np.interp(100e3, frequency, gain) == pytest.approx(1000 / np.sqrt(2), rel=1e-2)
 
