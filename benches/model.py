@@ -83,9 +83,11 @@ riref iref 0 50k"""
 # and their loads. A third ac run holds both outputs with 1 F, which leaves the first-stage nodes
 # (D1P, D1N) with their own conductance and capacitance, the Miller capacitors included.
 #
-# Beside 1 F and 1 MH the matrix spans too many decades for the default pivot choice. With the
-# window on the outputs the large step stopped with 'timestep too small' on VCMO at ss, -40 C, so
-# the step runs with a stricter pivot threshold (the same record as KLU, to 0.01 %).
+# The large step runs with 1 mH and 1 nF in place of 1 MH and 1 F. At a step of picoseconds the
+# inductor's L/dt of 1e18 lies beyond double precision beside the rest of the matrix, and each
+# 1 F capacitor's 0.3 C of charge rounds to a false current of 0.1 mA, so the step stopped with
+# 'timestep too small' at corners that changed with any small change of the deck. Over the 60 ns
+# record 1 mH passes under 20 uA, and 1 nF passes the step to within 0.5 %.
 OPEN = """{supply}
 vin in_s 0 0.2
 rsp in_s inp 1k
@@ -133,7 +135,10 @@ let node = (v(xota.d1p)-v(xota.d1n))/(v(sump)-v(sumn))
 wrdata node_ac.txt node
 alter choldp=1e-18
 alter choldn=1e-18
-option pivtol=1e-11 pivrel=1e-2
+alter cdrivep=1n
+alter cdriven=1n
+alter lbreakp=1m
+alter lbreakn=1m
 tran 0.02n {stop} 0 0.02n
 wrdata slew.txt v(outp) v(outn)
 .endc

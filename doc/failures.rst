@@ -268,12 +268,16 @@ its symbol, and a test checks that the symbol and the schematic have the same pi
 
 Model bench's open-loop step stopped with the window on the outputs
 -------------------------------------------------------------------
-Once the model bench loaded the outputs with the window in its off state, the large open-loop
-step stopped with 'timestep too small' on VCMO at tt and at ss, -40 C, at the first point of the
-input's edge. Each comparator alone ran, a smaller time step, other integration orders and 100
-Newton iterations a point did not help, and a 1 uF drive in place of 1 F failed even without the
-window. The deck drives the inputs through 1 F and closes the loop at DC through 1 MH, so its
-matrix spans many decades, and the default pivot threshold picked a pivot that left it singular.
-The step now runs with pivtol=1e-11 and pivrel=1e-2, which gave the same record as the KLU solver
-(67.51 V/us at ss, -40 C, against 67.42 V/us without the window). The hold latches, which an
-operating point can leave at their balance point, start decided.
+Once the model bench loaded the outputs with the window in its off state, the large open-loop step
+stopped with 'timestep too small' at some corners, at or just after the first point of the input's
+edge, and which corners failed changed with any small change of the deck, even the order of two
+netlist lines. Each comparator alone ran. A smaller time step, other integration orders, 100 Newton
+iterations a point, a stricter pivot threshold and looser tolerances each cured one corner and
+broke another. The deck closes the loop at DC through 1 MH and drives the inputs through 1 F. At a
+step of picoseconds the inductor's L/dt of 1e18 lies beyond double precision beside the rest of the
+matrix, and each capacitor's 0.3 C of charge rounds to a false current of about 0.1 mA. The large
+step now runs with 1 mH and 1 nF, which pass under 20 uA and keep the step within 0.5 % over its
+60 ns. It then ran at every corner, and the slew rate moved by at most 0.2 % (ff_hot). Two more
+changes came with it. In the off window the preamp pair's common source floated on leakage
+between the off pair and the open tail switch, and MHOLD_TAIL now holds it at VSS. The hold
+latches, which an operating point can leave at their balance point, start decided.

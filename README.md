@@ -4,7 +4,8 @@ Lomda is a fully differential baseband amplifier for the ADC of a low-IF receive
 It runs from one 1.2 V supply (1.08 to 1.32 V) on sg13_lv devices, from -40 to 85 C, and drives
 each ADC input (2 pF) with a closed-loop gain of 2 at 1 Vpp differential. A built-in offset screen
 compares the output offset in a test mode against a window of plus and minus 13.5 mV and gives the
-production tester a PASS bit, so no precision instrument is needed.
+production tester a PASS bit, so no precision instrument is needed. Outside test mode the window is
+switched off: it draws no current and hangs only a resistor into a floating node on each output.
 
 The op-amp is a two-stage Miller design. Its bias generator and its first-stage loads are
 wide-swing cascode current mirrors. The common-mode feedback folds its correction into the
@@ -38,9 +39,9 @@ Every figure comes from one of three views:
 - **schematic**: the xschem leaves with the kit's junction areas and estimated wire loads, and the
   SPICE levels above them.
 - **extracted**: lomda_ota as drawn, extracted by Magic, with the parallel fingers of each device
-  merged into one.
+  merged into one that keeps Magic's instance parameters.
 - **model**: the Verilog-A model, with parameters that the model bench fits to the extracted core
-  at each corner.
+  at each corner under the normal-mode load (2 pF, the output wire and the window, off).
 
 ![lomda_ota as drawn, 232 x 140 um](doc/plots/lomda_ota_layout.png)
 
@@ -78,7 +79,9 @@ The extraction that both configurations simulate is Magic's, run by `signoff ext
 parallel fingers of each device merged into one (`layout/merge_fingers.py`). Magic writes each of
 the 840 fingers as a transistor of its own, which made a screen sequence about seven times slower than on
 the schematic. The merged netlist has the same nets, devices and wiring capacitors, and runs as
-fast as the schematic.
+fast as the schematic. Each merged device keeps every instance parameter that Magic wrote on its
+fingers other than the sizes (pre_layout=0, which takes the kit's schematic estimate of overlap
+capacitance out because the wiring is extracted), and fingers that disagree on one stop the build.
 
 ## Results
 
