@@ -475,12 +475,15 @@ def document(corners, settling, agreement, points, long, transistors, limits, fi
                               rows), ""]
     compared = [by_key[(name, TONE_HZ, FULL_VPP)].thd_dbc - transistors[name] for name in names if name in transistors]
     if compared:
-        side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else "lower and higher"
-        if len(compared) == 1:
-            lines += [f"The model reads {side} than the transistors, by {abs(compared[0]):.1f} dB.", ""]
+        side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else None
+        spread = (f"by {abs(compared[0]):.1f} dB" if len(compared) == 1 else
+                  f"by {min(map(abs, compared)):.1f} to {max(map(abs, compared)):.1f} dB over the "
+                  f"{len(compared)} corners compared")
+        if side:
+            lines += [f"The model reads {side} than the transistors, {spread}.", ""]
         else:
-            lines += [f"The model reads {side} than the transistors, by {min(map(abs, compared)):.1f} to "
-                      f"{max(map(abs, compared)):.1f} dB over the {len(compared)} corners compared.", ""]
+            lines += [f"The model reads lower than the transistors at some corners and higher at others, "
+                      f"{spread}.", ""]
 
     for bench, code in (failed or {}).items():
         lines += [f"The signoff run of the {bench} bench ended with status {code}, so its figures above may",
