@@ -277,7 +277,15 @@ broke another. The deck closes the loop at DC through 1 MH and drives the inputs
 step of picoseconds the inductor's L/dt of 1e18 lies beyond double precision beside the rest of the
 matrix, and each capacitor's 0.3 C of charge rounds to a false current of about 0.1 mA. The large
 step now runs with 1 mH and 1 nF, which pass under 20 uA and keep the step within 0.5 % over its
-60 ns. It then ran at every corner, and the slew rate moved by at most 0.2 % (ff_hot). Two more
-changes came with it. In the off window the preamp pair's common source floated on leakage
-between the off pair and the open tail switch, and MHOLD_TAIL now holds it at VSS. The hold
+60 ns. It then ran at every corner, and the slew rate moved by at most 0.2 % (ff_hot). The hold
 latches, which an operating point can leave at their balance point, start decided.
+
+Off comparator leaking through its held pair
+--------------------------------------------
+While the model bench's step failed, the preamp pair's common source in the off window looked
+like a suspect, since it floats between the off pair and the open tail switch, and a small NMOS
+was added to hold it at VSS. It was not the cause. Worse, it set the pair at a Vgs of 0, where the
+long, low-threshold pair leaked 1.3 to 3.5 uA a comparator through its loads at 85 C (unit bench
+at ff, 1.08 V, 85 C, passives wcs, and at tt, 1.08 V, 85 C), against the bench's limit of 1 uA.
+Left floating, the common source rises until the pair cuts itself off, and the same crossings
+drew 9 to 55 nA. The hold device is gone.

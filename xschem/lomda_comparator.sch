@@ -129,14 +129,6 @@ C {lab_pin.sym} 2720 30 0 1 {name=p174 lab=TAIL}
 C {lab_pin.sym} 2720 0 0 1 {name=p175 lab=VSS}
 T {Short and wide: 7 mV at 40 uA at ss, -40 C,
 taken from the tail sink's 90 mV of margin} 2680 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MHOLD_TAIL l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=p178 lab=PAIR_SOURCE}
-C {lab_pin.sym} 2980 0 0 0 {name=p179 lab=ENB}
-C {lab_pin.sym} 3020 30 0 1 {name=p180 lab=VSS}
-C {lab_pin.sym} 3020 0 0 1 {name=p181 lab=VSS}
-T {Holds the pair's sources at VSS when off. Between
-the off pair and the open tail switch they would
-float on leakage alone} 2980 60 0 0 0.2 0.2 {}
 T {Precharge} -20 500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=p47 lab=VDD}

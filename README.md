@@ -86,47 +86,55 @@ capacitance out because the wiring is extracted), and fingers that disagree on o
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME,
-18.5 minutes on 8 cores) of commit cf2e547. The View column names what was simulated. "Extracted"
+19.2 minutes on 8 cores) of commit 5a07637. The View column names what was simulated. "Extracted"
 is the op-amp core as its extracted layout, with the window comparators, the feedback network and
 the sequencer's output buffers as schematics, which signoff's own table calls schematic. "Model"
 rows come from the model bench, whose Verilog-A model is fitted at each corner to the extracted
-core. Each corner is named by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C,
-passives bcs) and ff_hot (1.08 V, 85 C, passives bcs). `doc/results.rst`, written from the same
-run by `make results`, has every row with more digits.
+core under the normal-mode load. Each corner is named by its process, supply and temperature: tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs), ff_cold
+(1.32 V, -40 C, passives bcs) and ff_hot (1.08 V, 85 C, passives bcs). `doc/results.rst`, written
+from the same run by `make results`, has every row with more digits.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop gain, full load (dB) | at least 60 | 67.6 | 63.8 | 67.5 | 70.1 | 64.1 | extracted | met |
-| Gain-bandwidth, full load (MHz) | at least 50 | 158 | 116 | 225 | 224 | 105 | extracted | met |
-| Gain-bandwidth, core alone (MHz) | at least 50 | 186 | 143 | 242 | 251 | 136 | extracted, core alone | met |
-| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | extracted | met |
-| THD, stretch (dBc) | at most -76 | -88.6 | -73.2 | -83.7 | -94.8 | -76.5 | extracted | missed at ss_hot |
+| Gain-bandwidth, full load (MHz) | at least 50 | 197 | 151 | 256 | 267 | 143 | extracted | met |
+| Gain-bandwidth, core alone (MHz) | at least 50 | 197 | 151 | 256 | 267 | 143 | extracted, core alone | met |
+| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -89.0 | -73.3 | -83.4 | -95.9 | -76.6 | extracted | met |
+| THD, stretch (dBc) | at most -76 | -89.0 | -73.3 | -83.4 | -95.9 | -76.6 | extracted | missed at ss_hot |
 | Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | extracted | met, stretch met |
-| Screen trip, both signs (mV) | 3 to 6 | 4.48 | 4.95 | 4.80 | 4.01 | 4.15 | extracted | met |
-| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.97 to 5.15 | | | | | extracted | met |
+| Screen trip, both signs (mV) | 3 to 6 | 4.43 | 4.90 | 4.80 | 3.96 | 4.10 | extracted | met |
+| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.92 to 4.88 | | | | | extracted | met |
 | Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.59 | | | | | extracted | met |
-| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9973 | | | | | extracted | met |
+| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9972 | | | | | extracted | met |
 | Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Differential phase margin (deg) | at least 60 | 75.9 | 78.7 | 84.4 | 73.0 | 68.3 | extracted | met |
-| Common-mode phase margin (deg) | at least 50 | 63.0 | 63.0 | 67.7 | 62.5 | 53.6 | extracted | met |
-| Start-up (us) | at most 5 | 0.64 | 0.66 | 0.68 | 0.69 | 0.53 | extracted | met |
+| Differential phase margin (deg) | at least 60 | 81.0 | 83.8 | 89.1 | 78.1 | 73.7 | extracted | met |
+| Common-mode phase margin (deg) | at least 50 | 69.3 | 69.8 | 75.4 | 68.2 | 58.2 | extracted | met |
+| Start-up (us) | at most 5 | 0.63 | 0.65 | 0.67 | 0.69 | 0.52 | extracted | met |
 | Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 69.1 | 68.2 | 60.4 | 70.5 | 53.9 | extracted | met |
-| Model against transistors, 1 % settling time (%) | at most 10 | 0.04 | 0.04 | 0.11 | 0.01 | 0.08 | model | met |
-| Model's first-stage slew rate (V/us, own row) | at least 45 | 74.4 | 62.2 | 67.6 | 85.7 | 76.8 | model | met |
+| Model against transistors, 1 % settling time (%) | at most 10 | 0.06 | 0.07 | 0.13 | 0.03 | 0.04 | model | met |
+| Model's first-stage slew rate (V/us, own row) | at least 45 | 74.5 | 62.5 | 67.4 | 86.1 | 77.4 | model | met |
+| Model against transistors, THD at 1 Vpp and 250 kHz (dB, own row) | at most 3 | 1.3 | 0.4 | 0.8 | 0.3 | 0.1 | model | met |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL | met |
 | Sequencer flow, routing, DRC and antenna violations | 0 | 0 | | | | | routed block | met |
 | Sequencer flow, worst setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 3.77, 0.117 | | | | | routed block | met |
 | Sequencer bench on the synthesised and final netlists (own rows) | 0 | 0, 0 | | | | | gate level | met |
 | lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
 
+The supply row takes the larger of the two modes. At tt normal mode draws 1.503 mA and test mode
+1.589 mA, because the window is off outside test mode. The window off also takes its load off the
+outputs, which raised the gain-bandwidth at tt from 168 MHz (ac bench at 47fec07, before the
+window was switched off, outside CI) to 197 MHz. With Magic's pre_layout=0 kept on the merged
+devices and the window off, the common-mode phase margin at ff_hot is 58.2 degrees, against
+53.6 degrees in the CI run of cf2e547.
+
 The verdict of that run is SIGNOFF PASS for both `signoff/lomda.toml` and
 `signoff/lomda_ota.toml`. The five planted faults were all caught: a shorted nulling resistor
-(phase margin), missing sense bypass capacitors (common-mode phase margin) and a first-stage tail
-drawn with 8 of its 18 fingers (the model's slew rate, 28 V/us at ss_hot) in the circuit, a
-floating output-stage bias in the layout (LVS), and a majority of two in the sequencer. The
-pending list names the THD stretch row, which gates nothing, and the programmable gain setting
-that the specification leaves for later. The crossings outside the sign-off corners are recorded
-in `doc/crossings.rst`, the model's long THD records in `doc/model_records.rst` and a dense sweep
-of the screen in `doc/screen_sweep.rst`.
+(phase margin, 59.2 degrees at ff_hot), missing sense bypass capacitors (common-mode phase margin)
+and a first-stage tail drawn with 8 of its 18 fingers (the model's slew rate, 28 V/us at ss_hot)
+in the circuit, a floating output-stage bias in the layout (LVS), and a majority of two in the
+sequencer. The pending list names the THD stretch row, which gates nothing, and the programmable
+gain setting that the specification leaves for later. The crossings outside the sign-off corners
+are recorded in `doc/crossings.rst`, the model's long THD records in `doc/model_records.rst` and a
+dense sweep of the screen in `doc/screen_sweep.rst`.
