@@ -61,8 +61,10 @@ corners, so CI covers them.
 Results
 -------
 
-The op-amp, screen and whole-IP figures are from the extracted core of the revision that adds this
-page. The limits are those of the sign-off rows.
+The op-amp, screen and whole-IP figures are from the extracted core at 4a2e6a5, with Magic's
+pre_layout=0 kept on the merged devices and the window off in normal mode, run once outside CI
+with ``signoff sim ... headroom ac thd startup system screen power_up --corner CROSSING``. The
+limits are those of the sign-off rows.
 
 .. list-table::
    :header-rows: 1
@@ -84,52 +86,52 @@ page. The limits are those of the sign-off rows.
      - 68.3
      - at least 50
    * - Open-loop gain (dB)
-     - 63.6
+     - 63.5
      - 67.3
      - 64.3
      - 70.4
      - 67.3
-     - 64.1
+     - 64.0
      - at least 60
    * - Gain-bandwidth (MHz)
-     - 96
-     - 201
-     - 129
-     - 245
-     - 110
-     - 109
+     - 130
+     - 244
+     - 164
+     - 276
+     - 149
+     - 148
      - at least 50
    * - Differential phase margin (deg)
-     - 68.8
-     - 73.6
-     - 78.3
-     - 84.1
-     - 67.9
-     - 73.8
+     - 74.1
+     - 78.6
+     - 83.6
+     - 88.8
+     - 73.3
+     - 79.0
      - at least 60
    * - Common-mode phase margin (deg)
-     - 57.2
-     - 61.5
-     - 60.4
-     - 69.4
-     - 52.6
-     - 59.0
+     - 62.9
+     - 67.9
+     - 65.9
+     - 76.6
+     - 56.7
+     - 64.9
      - at least 50
    * - THD, 1 Vpp at 250 kHz (dBc)
-     - -74.6
-     - -82.9
+     - -74.7
+     - -83.0
+     - -75.2
+     - -95.3
+     - -89.8
      - -75.0
-     - -93.9
-     - -89.1
-     - -74.9
      - at most -70
    * - Start-up (us)
      - 0.47
-     - 0.49
-     - 0.75
-     - 0.98
-     - 0.68
-     - 0.59
+     - 0.48
+     - 0.74
+     - 0.97
+     - 0.67
+     - 0.58
      - at most 5
    * - Output common mode, whole IP (mV from VCMO)
      - -5.8
@@ -142,18 +144,18 @@ page. The limits are those of the sign-off rows.
    * - Closed-loop gain, whole IP (V/V)
      - 1.976
      - 1.974
-     - 2.015
+     - 2.014
      - 2.014
      - 1.978
      - 1.997
      - within 2.5 % of 2
    * - Screen trip, both signs (mV)
-     - 4.05
+     - 4.01
      - 3.96
-     - 5.09
-     - 4.85
-     - 4.20
-     - 4.52 to 4.57
+     - 5.04
+     - 4.80
+     - 4.15
+     - 4.52
      - 3 to 6
    * - Power-up screen, missed expectations
      - 0
@@ -164,16 +166,19 @@ page. The limits are those of the sign-off rows.
      - 0
      - 0
 
-Every block works at every crossing and every row holds. Two aims of the corner work are missed at
-crossings, and neither gates anything. The common-mode phase margin is 52.6 degrees at ff_hot_hv
-against an aim of 55, and the THD is -74.6 dBc at ss_hot_bcs and -74.9 dBc at tt_hot_lv against
-the -76 dBc stretch limit. Both come from the same place as at ss_hot (the driver at the 0.29 V
-output peak, see the design failures).
+Every block works at every crossing and every row holds. The THD misses the -76 dBc stretch limit
+at ss_hot_bcs (-74.7 dBc), ff_hot_wcs (-75.2 dBc) and tt_hot_lv (-75.0 dBc), all hot at the low
+supply, for the same reason as at ss_hot (the driver at the 0.29 V output peak, see the design
+failures). The stretch row gates nothing. The common-mode phase margin now meets the aim of
+55 degrees of the corner work at every crossing (56.7 degrees at ff_hot_hv, 52.6 before).
 
 The comparator's unit bench (``benches/comparator_unit.sp``, schematic, bench current sources for
-its tail and threshold) decided correctly at all six crossings and at the five corners, with its
-threshold between 12.1 mV (passives bcs) and 15.1 mV (passives wcs) and its own offset under
-0.08 mV. Its decision delay at 1 mV beyond the threshold was at most 1.04 ns (ss, -40 C).
+its tail and threshold) was run on the comparator of 4a2e6a5 at all six crossings and at the five
+corners, and it passed at all eleven. Its threshold lay between 12.1 mV (passives bcs) and
+15.0 mV (passives wcs) and its own offset under 0.011 mV. Its decision delay at 1 mV beyond the
+threshold was at most 1.03 ns (ss, -40 C). Switched off, it drew at most 55 nA (ff_hot_hv). Once
+switched on, its first decision 20 ns later was right at eight of the eleven, and from 120 ns on
+at the other three (ss_hot, ff_hot_wcs, tt_hot_lv), well inside the sequencer's 1.6 us wait.
 
 Failures met at crossings
 -------------------------
@@ -181,7 +186,8 @@ Failures met at crossings
 Two crossings failed while the corners were being closed, and both are mended:
 
 * The common-mode phase margin was 49.4 degrees at ss_hot_bcs on the first circuit. The sense
-  attenuator is gone and the pairs are degenerated, and it now reads 57.2 degrees.
+  attenuator is gone and the pairs are degenerated. It read 57.2 degrees then and 62.9 degrees at
+  4a2e6a5.
 * With the start-up band tightened to VCMO, the start-up bench failed at ff_cold_wcs, because the
   output common mode sat 14.8 mV above VCMO there. The common-mode pairs were widened and their
   degeneration lowered, and it now sits 7.9 mV above.

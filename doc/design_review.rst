@@ -207,5 +207,5 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
      - The screen reads each INP device's drawn delvto and alters it to the drawn value plus the
        shift.
      - ``tests/test_screen.py`` checks the generated lines and runs them in ngspice on two devices
-       with drawn thresholds of +2 and -3 mV. Row screen_trip_mismatch in the CI run of 5a07637: trips from 3.92 to 4.88 mV in the 20
+       with drawn thresholds of +2 and -3 mV. Row screen_trip_mismatch in the CI run of 4a2e6a5: trips from 3.91 to 5.05 mV in the 20
        samples at tt, whose own offsets now spread with a sigma of 0.57 mV.

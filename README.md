@@ -64,7 +64,7 @@ run includes the model bench at every corner and the sequencer's stock OpenROAD 
 Records too long for CI are make targets, and each writes its results into `doc/`:
 
 ```
-make plots           # every plot of the datasheet from runs, model records included (about 20 minutes)
+make plots           # every plot of the datasheet from runs, model records included (about 30 minutes)
 make model-records   # THD against frequency and amplitude on the model, doc/model_records.rst
 make screen-sweep    # the screen at every 0.25 mV of offset at tt, doc/screen_sweep.rst
 make results RESULTS_RUN="..."   # doc/results.rst from the last whole signoff run
@@ -86,7 +86,7 @@ capacitance out because the wiring is extracted), and fingers that disagree on o
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME,
-19.2 minutes on 8 cores) of commit 5a07637. The View column names what was simulated. "Extracted"
+20.0 minutes on 8 cores, with `make plots` running beside it) of commit 4a2e6a5. The View column names what was simulated. "Extracted"
 is the op-amp core as its extracted layout, with the window comparators, the feedback network and
 the sequencer's output buffers as schematics, which signoff's own table calls schematic. "Model"
 rows come from the model bench, whose Verilog-A model is fitted at each corner to the extracted
@@ -104,7 +104,7 @@ from the same run by `make results`, has every row with more digits.
 | THD, stretch (dBc) | at most -76 | -89.0 | -73.3 | -83.4 | -95.9 | -76.6 | extracted | missed at ss_hot |
 | Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | extracted | met, stretch met |
 | Screen trip, both signs (mV) | 3 to 6 | 4.43 | 4.90 | 4.80 | 3.96 | 4.10 | extracted | met |
-| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.92 to 4.88 | | | | | extracted | met |
+| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.91 to 5.05 | | | | | extracted | met |
 | Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.59 | | | | | extracted | met |
 | Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9972 | | | | | extracted | met |
@@ -122,7 +122,7 @@ from the same run by `make results`, has every row with more digits.
 | Sequencer bench on the synthesised and final netlists (own rows) | 0 | 0, 0 | | | | | gate level | met |
 | lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
 
-The supply row takes the larger of the two modes. At tt normal mode draws 1.503 mA and test mode
+The supply row takes the larger of the two modes. At tt normal mode draws 1.502 mA and test mode
 1.589 mA, because the window is off outside test mode. The window off also takes its load off the
 outputs, which raised the gain-bandwidth at tt from 168 MHz (ac bench at 47fec07, before the
 window was switched off, outside CI) to 197 MHz. With Magic's pre_layout=0 kept on the merged
