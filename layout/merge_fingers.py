@@ -78,17 +78,18 @@ def merge(text):
             continue
         (drain, gate, source, bulk), model, parameters = found
         ng = int(parameters.get("ng", "1"))
+        extra = others(parameters)
         key = (model, parameters["l"], value(parameters["w"]) / ng, gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"index": len(order), "drain": drain, "source": source, "w": 0.0,
-                           "ng": 0, "area": {}, "perimeter": {}, "others": others(parameters)}
+                           "ng": 0, "area": {}, "perimeter": {}, "others": extra}
             order.append(key)
             # the merged devices take the place of the first finger
             out.append(key)
         group = groups[key]
-        if others(parameters) != group["others"]:
+        if extra != group["others"]:
             raise ValueError(f"fingers of one device disagree on {describe(group['others'])} and "
-                             f"{describe(others(parameters))}: {line}")
+                             f"{describe(extra)}: {line}")
         group["w"] += value(parameters["w"])
         group["ng"] += ng
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):

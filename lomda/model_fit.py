@@ -348,7 +348,7 @@ def fit_gain_profile(level, share, operating, vdd, swing_high, swing_low):
     for side in (level < operating - 0.5 * PROFILE_RANGE, level > operating + 0.5 * PROFILE_RANGE):
         if np.count_nonzero(inside & side) < 10:
             raise FitError("the profile sweep leaves too few points on one side for the gain profile")
-    f, measured = level[inside], target[inside]
+    fitted_level, measured = level[inside], target[inside]
 
     def unpack(x):
         return {"half_gain_low": x[0], "half_gain_high": vdd - x[1], "loss_power_low": x[2],
@@ -356,7 +356,7 @@ def fit_gain_profile(level, share, operating, vdd, swing_high, swing_low):
 
     def residual(x):
         with np.errstate(all="ignore"):
-            result = np.log(gain_profile(unpack(x), f, vdd, swing_high, swing_low, operating) / measured)
+            result = np.log(gain_profile(unpack(x), fitted_level, vdd, swing_high, swing_low, operating) / measured)
         return np.where(np.isfinite(result), result, 1e3)
 
     # A gentle loss far from the rail can reach past the operating level.

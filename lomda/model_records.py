@@ -375,6 +375,7 @@ def check_plotting():
     except ImportError:
         raise RecordError("matplotlib is missing; install doc/requirements.txt") from None
 
+
 def dbc(value):
     return "not run" if value is None else f"{value:.1f}"
 
