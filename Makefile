@@ -7,7 +7,11 @@ COSIM := build/rtl/lomda_sequencer_cosim.vvp
 XSCHEM_HOME := build/xschem/home
 CONFIG := signoff/lomda.toml
 CONFIGS := signoff/lomda.toml signoff/lomda_ota.toml
-PYTHON ?= python3
+# The project's Python lives in a virtual environment in the build tree, because Debian's own
+# python3 refuses a pip install into itself (externally managed, PEP 668).
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
 
 .PHONY: all setup netlists ota layout extracted rules rtl system test pytest signoff pending plots screen-sweep clean
 
@@ -16,8 +20,9 @@ all: system
 # packages for a fresh machine (root, Debian)
 setup:
 	DEBIAN_FRONTEND=noninteractive apt-get update -qq
-	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make patch python3-venv
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt -r doc/requirements.txt
 
 netlists: $(NETLISTS)
 
@@ -44,7 +49,7 @@ layout: build/layout/lomda_ota.gds
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/layout $(XSCHEM_HOME)
-	HOME=$(abspath $(XSCHEM_HOME)) $(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	HOME=$(abspath $(XSCHEM_HOME)) PYTHON_EXE=$(abspath $(PYTHON)) $(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
 build/layout/lomda_ota.gds: $(OTA_LEAVES:%=build/layout/%.gds)
@@ -62,7 +67,7 @@ build/pex/lomda_ota.spice: build/layout/lomda_ota.gds build/lomda_ota.spice layo
 
 # own measurement of rules LU.b and the wide-metal spacing
 rules: build/layout/lomda_ota.gds
-	$${PYTHON_EXE:-python3} layout/rules.py $<
+	$(PYTHON) layout/rules.py $<
 
 rtl: $(COSIM)
 

@@ -11,7 +11,7 @@ start=$SECONDS
 bash flow/run.sh "$out"
 echo "flow: finished in $((SECONDS - start)) s" >&2
 
-python3 flow/reports.py "$out"
+build/venv/bin/python flow/reports.py "$out"
 
 # testbench on the synthesised and on the final netlist
 # The final one is the routed block's own netlist, so the port buffers, the

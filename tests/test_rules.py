@@ -1,5 +1,4 @@
 import math
-import os
 import random
 import re
 import subprocess
@@ -11,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
-PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+PYTHON = sys.executable
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METAL1, METAL2, METAL3, METAL4, TOPMETAL2 = (8, 0), (10, 0), (30, 0), (50, 0), (134, 0)
