@@ -16,7 +16,7 @@ rsp inp_s inp 1k
 rsn inn_s inn 1k
 
 xota vdd 0 sump sumn outp_a outn_a outp outn vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota
-xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb gen genb lomda_feedback
 xwindow vdd 0 outp outn cmp_clk ten tenb tail_hi tail_lo th_hi th_lo hi lo lomda_window
 cloadp outp 0 2p
 cloadn outn 0 2p
@@ -28,7 +28,7 @@ iref2 vdd iref2 10u
 rsp2 inp_s inp2 1k
 rsn2 inn_s inn2 1k
 xota2 vdd 0 sump2 sumn2 outp2 outn2 outp2 outn2 vcmo2 iref2 tail_hi2 tail_lo2 th_hi2 th_lo2 lomda_ota
-xfeedback2 0 inp2 inn2 sumpn2 sumnn2 outp2 outn2 vcmi2 ten tenb lomda_feedback
+xfeedback2 0 inp2 inn2 sumpn2 sumnn2 outp2 outn2 vcmi2 ten tenb gen genb lomda_feedback
 xwindow2 vdd 0 outp2 outn2 cmp_clk ten tenb tail_hi2 tail_lo2 th_hi2 th_lo2 hi2 lo2 lomda_window
 cloadp2 outp2 0 2p
 cloadn2 outn2 0 2p

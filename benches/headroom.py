@@ -25,7 +25,7 @@ vwindow_en window_en 0 {{vdd}}
 vwindow_enb window_enb 0 0
 
 xota vdd 0 sump sumn outp outn outp outn vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota
-xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb gen genb lomda_feedback
 xwindow vdd 0 outp outn cmp_clk window_en window_enb tail_hi tail_lo th_hi th_lo hi lo lomda_window
 cloadp outp 0 2p
 cloadn outn 0 2p

@@ -20,8 +20,12 @@ rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 200n 0 201n {vdd})
 rrst rst_s rst_n 100
 rtest test_s test 100
+rgain gain_s gain 100
 
-xdut vdd 0 inp inn outp outn vcmo vcmi iref clk rst_n test pass done lomda_ip vlogic={vdd}
+* GAIN level for decks that hold it, 0 for a gain of 2 and 1 for a gain of 4
+.param gain=0
+
+xdut vdd 0 inp inn outp outn vcmo vcmi iref clk rst_n test gain pass done lomda_ip vlogic={vdd}
 cloadp outp 0 2p
 cloadn outn 0 2p
 cpass pass 0 50f

@@ -95,7 +95,7 @@ rsn in_s inn 1k
 {amplifier}
 vprobep outp_a outp 0
 vproben outn_a outn 0
-xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb gen genb lomda_feedback
 {load}
 choldp outp_a 0 1e-18
 choldn outn_a 0 1e-18
@@ -151,7 +151,7 @@ vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 {amplifier}
-xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb gen genb lomda_feedback
 {load}
 vcommon common 0 {common}
 vdiff diff 0 0
@@ -194,7 +194,7 @@ vprobein sumn sumn_a 0
 vprobep outp_a outp 0
 vproben outn_a outn 0
 {sense}
-xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb gen genb lomda_feedback
 {load}
 
 .control
@@ -222,7 +222,7 @@ vinn inn_s 0 sin(0.2 -{source} {tone})
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 {amplifier}
-xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb gen genb lomda_feedback
 {load}
 
 .save v(outp) v(outn)

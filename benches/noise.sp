@@ -18,7 +18,7 @@ einn inn_s in_cm in_d 0 -0.5
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
-xdut vdd 0 inp inn outp outn vcmo vcmi iref ten tenb cmp_clk hi lo lomda_analog
+xdut vdd 0 inp inn outp outn vcmo vcmi iref ten tenb gen genb cmp_clk hi lo lomda_analog
 cloadp outp 0 2p
 cloadn outn 0 2p
 

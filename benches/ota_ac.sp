@@ -12,7 +12,7 @@ rsp in_s inp 1k
 rsn in_s inn 1k
 
 xota vdd 0 sump sumn outp outn outp outn vcmo iref tail_hi tail_lo th_hi th_lo lomda_ota
-xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sumpn sumnn outp outn vcmi ten tenb gen genb lomda_feedback
 cloadp outp 0 2p
 cloadn outn 0 2p
 

@@ -1,4 +1,8 @@
-"""Trip point of the offset screen, one bisection for each sign of injected input offset."""
+"""Trip point of the offset screen, one bisection for each sign of injected input offset.
+
+With GAIN high (SIGNOFF_GAIN=1) it checks the screen at four offsets instead, since the network
+must be at a gain of 2 in test mode whatever GAIN says.
+"""
 
 import concurrent.futures
 import os
@@ -59,6 +63,14 @@ def shift_lines(devices, offset_mv):
     return lines
 
 
+def gain_level():
+    """The GAIN pin's level from the row's parameter, 0 (gain of 2) when the row sets none."""
+    level = float(os.environ.get("SIGNOFF_GAIN", "0"))
+    if level not in (0, 1):
+        raise ValueError(f"SIGNOFF_GAIN is {level}, not 0 or 1")
+    return int(level)
+
+
 def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=STOP, measures=MEASURES):
     vdd = os.environ["SIGNOFF_VDD"]
     # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
@@ -70,6 +82,7 @@ def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=ST
 .include {STDCELLS}
 {levels}
 .param vdd={vdd}
+.param gain={gain_level()}
 
 * supply, references and 1 kohm sources at the common mode
 {supply}
@@ -89,8 +102,10 @@ rclk clk_s clk 100
 rrst rst_s rst_n 100
 vtest test_s 0 {{vdd}}
 rtest test_s test 100
+vgain gain_s 0 {{gain*vdd}}
+rgain gain_s gain 100
 
-xdut vdd 0 inp inn outp outn vcmo vcmi iref clk rst_n test pass done lomda_ip vlogic={{vdd}}
+xdut vdd 0 inp inn outp outn vcmo vcmi iref clk rst_n test gain pass done lomda_ip vlogic={{vdd}}
 cloadp outp 0 2p
 cloadn outn 0 2p
 cpass pass 0 50f
@@ -169,9 +184,25 @@ def own_offset(injected, totals):
     return mean_y - slope * mean_x
 
 
+# with GAIN high: injected input offset and whether the part must pass
+CHECKS = {"plus_3p5": (3.5, True), "minus_3p5": (-3.5, True), "plus_6": (6.0, False), "minus_6": (-6.0, False)}
+
+
+def check_at_gain_high(base, part):
+    """Missed expectations of the screen at four offsets, with GAIN high."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        results = dict(zip(CHECKS, pool.map(lambda name: passes(base / name, part, CHECKS[name][0])[0], CHECKS)))
+    for name, passed in results.items():
+        print(f"pass_{name} = {int(passed)}")
+    print(f"errors = {sum(passed != CHECKS[name][1] for name, passed in results.items())}")
+
+
 def main():
     base = Path(os.environ["SIGNOFF_DIR"])
     part = load_part()
+    if gain_level():
+        check_at_gain_high(base, part)
+        return
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         trips = list(pool.map(lambda sign: trip(base, part, sign), ("plus", "minus")))
     for sign, (value, own) in zip(("plus", "minus"), trips):

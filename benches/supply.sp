@@ -6,6 +6,7 @@ vin in_s 0 0.2
 rsp in_s inp 1k
 rsn in_s inn 1k
 vtest test_s 0 pwl(0 0 7u 0 7.001u {vdd})
+vgain gain_s 0 {gain*vdd}
 
 * The window's hold latches have no reset, and a DC start leaves them at their balance point,
 * where each draws a crowbar current (0.16 mA at ff, 1.32 V, -40 C) that a part does not, since

@@ -64,7 +64,7 @@ vinn inn_s 0 sin(0.2 {minus} {frequency})
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
-xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb lomda_feedback
+xfeedback 0 inp inn sump sumn outp outn vcmi ten tenb gen genb lomda_feedback
 nota vdd 0 sump sumn outp outn vcmo lomda_ota_model
 .model lomda_ota_model lomda_ota {parameters}
 {load}

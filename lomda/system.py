@@ -12,8 +12,17 @@ TONE_WINDOW = (4e-6, 12e-6)
 VERDICT_TIME = 14.95e-6
 
 
+def expected_gain():
+    """Closed-loop gain that the GAIN pin selects, from the row's parameter (2 when it sets none)."""
+    level = float(os.environ.get("SIGNOFF_GAIN", "0"))
+    if level not in (0, 1):
+        raise ValueError(f"SIGNOFF_GAIN is {level}, not 0 or 1")
+    return 4.0 if level else 2.0
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
+    target = expected_gain()
     data = post.load("system.txt")
     time = post.wrdata.scale(data)
     outp, outn = post.real(data, "v(outp)"), post.real(data, "v(outn)")
@@ -34,7 +43,7 @@ def main():
     pass_level = np.interp(VERDICT_TIME, time, post.real(data, "v(pass)"))
     done_level = np.interp(VERDICT_TIME, time, post.real(data, "v(done)"))
 
-    errors = sum([abs(gain - 2) > 0.025 * 2, abs(common_error) > 0.020,
+    errors = sum([abs(gain - target) > 0.025 * target, abs(common_error) > 0.020,
                   pass_level < 0.8 * vdd, done_level < 0.8 * vdd])
     print(f"gain = {gain:.6g}")
     print(f"cm_error_mv = {1000 * common_error:.4g}")

@@ -26,8 +26,9 @@ def record(folder, gain=2.0, common=VDD / 2, pass_level=VDD, done_level=VDD, sto
                                   "v(pass)": np.full_like(time, pass_level), "v(done)": np.full_like(time, done_level)})
 
 
-def run(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+def run(folder, **settings):
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_GAIN"}
+    env.update(SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), **settings)
     done = subprocess.run([sys.executable, "-m", "lomda.system"], cwd=ROOT, env=env, capture_output=True, text=True)
     values = dict(line.split(" = ") for line in done.stdout.splitlines())
     return done.returncode, {name: float(value) for name, value in values.items()}
@@ -39,6 +40,28 @@ def test_gain_of_two_reads_two(tmp_path):
     assert code == 0
     assert abs(values["gain"] - 2.0) < 1e-4
     assert values["errors"] == 0
+
+
+def test_gain_of_four_with_gain_high_reads_four(tmp_path):
+    record(tmp_path, gain=4.0)
+    code, values = run(tmp_path, SIGNOFF_GAIN="1.0")
+    assert code == 0
+    assert abs(values["gain"] - 4.0) < 1e-4
+    assert values["errors"] == 0
+
+
+def test_gain_of_two_with_gain_high_is_an_error(tmp_path):
+    record(tmp_path)
+    code, values = run(tmp_path, SIGNOFF_GAIN="1")
+    assert values["errors"] == 1
+
+
+def test_gain_level_between_settings_fails(tmp_path):
+    record(tmp_path)
+    done = subprocess.run([sys.executable, "-m", "lomda.system"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD), SIGNOFF_GAIN="0.5"))
+    assert done.returncode != 0
+    assert "SIGNOFF_GAIN" in done.stderr
 
 
 def test_gain_of_one_is_an_error(tmp_path):
