@@ -1,16 +1,20 @@
-// The sequencer runs the offset screen for the production tester. After reset it
-// ignores TEST for 128 clocks, so a TEST held high through power-up cannot screen
-// an amplifier that is still starting. On TEST it asserts test_en, waits 32 clocks
-// for settling, strobes the window comparators five times and sets pass when at
-// least three decisions were inside. pass and done hold until TEST falls or reset.
+// The sequencer runs the offset screen for the production tester and passes GAIN
+// to the feedback network as gain_en, held low while test_en is high so that every
+// screen runs at a gain of 2. After reset it ignores TEST for 128 clocks, so a TEST
+// held high through power-up cannot screen an amplifier that is still starting. On
+// TEST it asserts test_en, waits 32 clocks for settling, strobes the window
+// comparators five times and sets pass when at least three decisions were inside.
+// pass and done hold until TEST falls or reset.
 
 module lomda_sequencer (
     input  logic clk,
     input  logic rst_n,
     input  logic test,
+    input  logic gain,
     input  logic hi,
     input  logic lo,
     output logic test_en,
+    output logic gain_en,
     output logic cmp_clk,
     output logic pass,
     output logic done
@@ -56,6 +60,11 @@ module lomda_sequencer (
     else {test_sync, test_meta} <= {test_meta, test};
 
   assign decision_inside = !hi && !lo;
+
+  // Gain forcing
+  // We keep this path combinational, so that gain_en is defined in reset and with
+  // the clock stopped. test_en comes straight from a flop and cannot glitch.
+  assign gain_en = gain && !test_en;
 
   // Screen sequence
   always_ff @(posedge clk or negedge reset_n) begin

@@ -14,10 +14,12 @@ module lomda_sequencer_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic test = 1'b0;
+  logic gain = 1'b0;
   logic hi = 1'b1;
   logic lo = 1'b0;
-  logic test_en, cmp_clk, pass, done;
+  logic test_en, gain_en, cmp_clk, pass, done;
   logic [3:0] outputs;
+  logic [4:0] all_outputs;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -26,6 +28,7 @@ module lomda_sequencer_tb;
   lomda_sequencer dut (.*);
 
   assign outputs = {test_en, cmp_clk, pass, done};
+  assign all_outputs = {test_en, gain_en, cmp_clk, pass, done};
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
@@ -65,8 +68,36 @@ module lomda_sequencer_tb;
   // Unknown outputs
   always @(posedge clk)
     if (check_unknown)
-      for (int i = 0; i < 4; i++)
-        if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknown_outputs++;
+      for (int i = 0; i < 5; i++)
+        if (all_outputs[i] === 1'bx || all_outputs[i] === 1'bz) unknown_outputs++;
+
+  // Gain forcing monitor
+  // gain_en must be gain && !test_en at every moment. It is checked 0.5 ns after
+  // any of the three moves, which lets a netlist's gates settle and comes before
+  // the next input change, and in the middle of every clock cycle. A mismatch
+  // counts once until it clears.
+  int  forced_cycles = 0;
+  bit  gain_mismatch = 1'b0;
+
+  task automatic check_gain_en(input string when);
+    if (gain_en === (gain && !test_en)) gain_mismatch = 1'b0;
+    else if (!gain_mismatch) begin
+      gain_mismatch = 1'b1;
+      fail($sformatf("gain_en %b with gain %b and test_en %b, %s", gain_en, gain, test_en, when));
+    end
+  endtask
+
+  always @(gain or test_en or gain_en)
+    if (check_unknown) begin
+      #0.5;
+      check_gain_en("after a change");
+    end
+
+  always @(negedge clk)
+    if (check_unknown) begin
+      check_gain_en("mid-cycle");
+      if (test_en && gain) forced_cycles++;
+    end
 
   // Protocol monitor
   // Outputs are read at the clock edge, before the flops update, so every value
@@ -127,6 +158,19 @@ module lomda_sequencer_tb;
   end
 
   // Stimulus helpers
+  // GAIN is set to each level and back, with no clock edge in between
+  task automatic expect_gain_en_follows(input string name);
+    logic kept;
+    kept = gain;
+    for (int level = 0; level < 2; level++) begin
+      gain = 1'(level);
+      #1;
+      if (gain_en !== gain) fail($sformatf("%s: gain_en %b with gain %b", name, gain_en, gain));
+    end
+    gain = kept;
+    #1;
+  endtask
+
   // Inputs change 13 ns after a rising edge, away from it, since TEST and RST_N are
   // asynchronous to the clock.
   task automatic clocks(input int n);
@@ -140,6 +184,7 @@ module lomda_sequencer_tb;
     cycles_since_release = 0;
     #1;
     if (outputs !== 4'b0000) fail("outputs not cleared by reset");
+    expect_gain_en_follows("in reset");
     clocks(n);
     rst_n = 1'b1;
     released = 1'b1;
@@ -160,6 +205,8 @@ module lomda_sequencer_tb;
     clocks(SYNC_LATENCY);
     if (outputs !== 4'b0000)
       fail($sformatf("%s: outputs %b after TEST fell", name, outputs));
+    if (gain_en !== gain)
+      fail($sformatf("%s: gain_en %b with gain %b after TEST fell", name, gain_en, gain));
   endtask
 
   // One whole screen, from TEST rising to TEST falling
@@ -184,6 +231,28 @@ module lomda_sequencer_tb;
     expect_cleared(name);
     clocks(SETTLE_CYCLES + 12);
     if (outputs !== 4'b0000) fail($sformatf("%s: sequence went on", name));
+  endtask
+
+  // GAIN moves while the screen settles and strobes
+  task automatic gain_moves_in_test(input string name);
+    bit seen;
+    gain = 1'b1;
+    test = 1'b1;
+    clocks(SYNC_LATENCY + 10);
+    if (!test_en || gain_en !== 1'b0) fail($sformatf("%s: gain_en %b while settling", name, gain_en));
+    gain = 1'b0;
+    clocks(10);
+    gain = 1'b1;
+    clocks(SETTLE_CYCLES - 18);
+    gain = 1'b0;
+    clocks(2);
+    gain = 1'b1;
+    wait_done(12, seen);
+    if (!seen || pass !== 1'b1) fail($sformatf("%s: no pass", name));
+    if (gain_en !== 1'b0) fail($sformatf("%s: gain_en %b while done", name, gain_en));
+    test = 1'b0;
+    expect_cleared(name);
+    clocks(2);
   endtask
 
   initial begin
@@ -254,6 +323,49 @@ module lomda_sequencer_tb;
     screen("final pass", 1'b1);
     set_outputs(-30.0, 0.0, -30.0, 0.0, -30.0);
     screen("final fail", 1'b0);
+
+    // GAIN high, first in reset and through the hold-off with TEST high
+    gain = 1'b1;
+    set_outputs(0.0, 0.0, 0.0, 0.0, 0.0);
+    test = 1'b1;
+    reset_pulse(3);
+    clocks(HOLDOFF_CYCLES / 2);
+    if (gain_en !== 1'b1) fail("gain high, hold-off: gain_en low");
+    wait_done(HOLDOFF_CYCLES / 2 + SYNC_LATENCY + SETTLE_CYCLES + 14, seen);
+    if (!seen || pass !== 1'b1) fail("gain high, TEST high through reset: no pass");
+    test = 1'b0;
+    expect_cleared("gain high, TEST high through reset");
+    clocks(2);
+    expect_gain_en_follows("idle after reset");
+
+    // the screens again at a gain of 4
+    set_outputs(0.0, 3.0, -5.0, 10.0, -13.0);
+    screen("gain high, all inside", 1'b1);
+    set_outputs(20.0, 0.0, 15.0, 0.0, 30.0);
+    screen("gain high, three above", 1'b0);
+    set_outputs(-20.0, -14.0, 0.0, -30.0, 0.0);
+    screen("gain high, three below", 1'b0);
+    set_outputs(20.0, 0.0, -20.0, 0.0, 0.0);
+    screen("gain high, three inside", 1'b1);
+    set_outputs(0.0, 20.0, -20.0, 30.0, 0.0);
+    screen("gain high, two inside", 1'b0);
+    set_outputs(0.0, 0.0, 0.0, 0.0, 0.0);
+    abort("gain high, abort while settling", 10);
+    set_outputs(0.0, 0.0, 0.0, 0.0, 0.0);
+    abort("gain high, abort while strobing", SYNC_LATENCY + SETTLE_CYCLES + 4);
+    set_outputs(0.0, 0.0, 0.0, 0.0, 0.0);
+    gain_moves_in_test("gain moves in test");
+
+    // back to a gain of 2
+    gain = 1'b0;
+    clocks(2);
+    set_outputs(0.0, 0.0, 0.0, 0.0, 0.0);
+    screen("gain low again", 1'b1);
+
+    // The five whole screens at a gain of 4 hold test_en for over 300 clocks
+    // between them. Fewer means the monitor never saw the forcing at work.
+    if (forced_cycles < 300)
+      fail($sformatf("only %0d clocks in test mode with gain high", forced_cycles));
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
