@@ -103,6 +103,7 @@ plots: netlists rtl ota layout extracted model-records
 	for bench in ac thd startup; do $(PLOT_SIM) $$bench --corner tt --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done
 	$(PLOT_SIM) offset --corner tt --out $(PLOT_RUNS)/offset > /dev/null
 	for bench in screen supply noise; do $(PLOT_SIM) $$bench --corner $(PLOT_CORNERS) --samples 0 --out $(PLOT_RUNS)/$$bench > /dev/null || exit 1; done
+	for bench in supply noise; do $(PLOT_SIM) $$bench --corner tt --samples 0 --at gain=1 --out $(PLOT_RUNS)/$${bench}_gain4 > /dev/null || exit 1; done
 	$(PYTHON) doc/plots/make_plots.py $(PLOT_RUNS)
 	$(PYTHON) doc/plots/layout_png.py build/layout/lomda_ota.gds doc/plots/lomda_ota_layout.png
 

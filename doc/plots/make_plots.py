@@ -29,6 +29,14 @@ def run_file(bench, name, corner="tt"):
     return RUNS / bench / "spec" / bench / corner / name
 
 
+def gain4_file(bench, name, corner="tt", folder=None):
+    """A file of the run with GAIN high, whose folder signoff names after the gain parameter."""
+    found = sorted((RUNS / (folder or bench) / "spec" / bench).glob(f"{corner}_gain_1*/{name}"))
+    if len(found) != 1:
+        raise SystemExit(f"make_plots: {len(found)} runs with GAIN high hold {bench} {name} at {corner}")
+    return found[0]
+
+
 def printed(path, name):
     """Every value that a run printed or measured under one name, in order."""
     if not path.is_file():
@@ -44,38 +52,50 @@ def footer(figure):
 
 
 def loop_gain():
-    dm, cm = wrdata.read(run_file("ac", "ac_dm.txt")), wrdata.read(run_file("ac", "ac_cm.txt"))
-    frequency = wrdata.scale(dm)
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    for label, values in (("open-loop gain", dm["a_ol"]), ("differential loop", dm["t_dm"]), ("common-mode loop", cm["t_cm"])):
-        magnitude.semilogx(frequency, 20 * np.log10(np.abs(values)), label=label)
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), label=label)
+    curves = []
+    for gain, dm_path, cm_path in ((2, run_file("ac", "ac_dm.txt"), run_file("ac", "ac_cm.txt")),
+                                   (4, gain4_file("ac", "ac_dm.txt"), gain4_file("ac", "ac_cm.txt"))):
+        dm, cm = wrdata.read(dm_path), wrdata.read(cm_path)
+        if gain == 2:
+            curves.append(("open-loop gain", dm, dm["a_ol"], "-"))
+        curves.append((f"differential loop, gain {gain}", dm, dm["t_dm"], "-" if gain == 2 else "--"))
+        curves.append((f"common-mode loop, gain {gain}", cm, cm["t_cm"], "-" if gain == 2 else "--"))
+    for label, data, values, style in curves:
+        frequency = wrdata.scale(data)
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(values)), style, label=label, linewidth=1)
+        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(values))), style, label=label, linewidth=1)
     magnitude.axhline(0, color="gray", linewidth=0.5)
     magnitude.set_ylabel("gain (dB)")
     magnitude.set_ylim(-40, 80)
-    magnitude.legend(fontsize=8)
+    magnitude.legend(fontsize=7)
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.set_ylim(-270, 10)
-    figure.suptitle("Lomda loop gains, extracted core, tt", fontsize=10)
+    figure.suptitle("Lomda loop gains at gains of 2 and 4, extracted core, tt", fontsize=10)
     figure.tight_layout()
     footer(figure)
     figure.savefig(OUT / "loop_gain.png", dpi=90)
 
 
 def distortion():
-    data = wrdata.read(run_file("thd", "thd.txt"))
-    time = wrdata.scale(data)
-    result = spectrum.thd(time, data["v(outp)"] - data["v(outn)"], 250e3, 4)
-    grid, uniform = spectrum.resample(time, data["v(outp)"] - data["v(outn)"], time[-1] - 16e-6, time[-1], 4 * 256)
-    levels = np.abs(np.fft.rfft(uniform)) / len(uniform) * 2
-    frequency = np.arange(len(levels)) * 250e3 / 4
     figure, axis = plt.subplots(figsize=(6, 3))
-    axis.plot(frequency[1:60] / 1e6, 20 * np.log10(levels[1:60] / levels[4] + 1e-12), "o-", markersize=3)
+    title = []
+    for gain, path, marker in ((2, run_file("thd", "thd.txt"), "o-"), (4, gain4_file("thd", "thd.txt"), "s--")):
+        data = wrdata.read(path)
+        time = wrdata.scale(data)
+        result = spectrum.thd(time, data["v(outp)"] - data["v(outn)"], 250e3, 4)
+        grid, uniform = spectrum.resample(time, data["v(outp)"] - data["v(outn)"], time[-1] - 16e-6, time[-1], 4 * 256)
+        levels = np.abs(np.fft.rfft(uniform)) / len(uniform) * 2
+        frequency = np.arange(len(levels)) * 250e3 / 4
+        axis.plot(frequency[1:60] / 1e6, 20 * np.log10(levels[1:60] / levels[4] + 1e-12), marker, markersize=3,
+                  linewidth=0.8, label=f"gain {gain}: THD {result.thd_dbc:.1f} dBc")
+        title.append(result.thd_dbc)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dBc")
     axis.set_ylim(-140, 5)
-    axis.set_title(f"1 Vpp differential at 250 kHz, extracted core, tt: THD {result.thd_dbc:.1f} dBc", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.set_title("1 Vpp differential at 250 kHz, gains of 2 and 4, extracted core, tt", fontsize=10)
     figure.tight_layout()
     footer(figure)
     figure.savefig(OUT / "thd_spectrum.png", dpi=90)
@@ -186,18 +206,22 @@ def noise():
                     linewidth=1.6 if corner == "tt" else 0.9)
         figures[corner] = {name: printed(run_file("noise", "run.log", corner), name)[-1]
                            for name in ("out_density_nv", "in_density_nv", "out_rms_uv", "in_rms_uv")}
+    data = wrdata.read(gain4_file("noise", "noise.txt", folder="noise_gain4"))
+    axis.loglog(wrdata.scale(data), data["onoise_spectrum"] * 1e9, "k--", label="tt, gain 4", linewidth=1.2)
+    figures["tt, gain 4"] = {name: printed(gain4_file("noise", "run.log", folder="noise_gain4"), name)[-1]
+                             for name in ("out_density_nv", "in_density_nv", "out_rms_uv", "in_rms_uv")}
     tt = figures["tt"]
     axis.axvspan(10e3, 2e6, color="gray", alpha=0.08)
     axis.text(0.98, 0.95, f"tt at 250 kHz: {tt['out_density_nv']:.1f} nV/rtHz at the output, "
               f"{tt['in_density_nv']:.1f} at the input\n10 kHz to 2 MHz (shaded): {tt['out_rms_uv']:.1f} uV rms "
               f"at the output", transform=axis.transAxes, fontsize=7, ha="right", va="top")
-    axis.set_yticks([20, 50, 100, 200, 500], ["20", "50", "100", "200", "500"])
+    axis.set_yticks([20, 50, 100, 200, 500, 1000], ["20", "50", "100", "200", "500", "1000"])
     axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title("Differential output noise at the five corners, .noise estimate with the window off,\n"
-                   "extracted core", fontsize=9)
+    axis.set_title("Differential output noise at the five corners at a gain of 2, and at tt at 4,\n"
+                   ".noise estimate with the window off, extracted core", fontsize=9)
     figure.tight_layout()
     footer(figure)
     figure.savefig(OUT / "output_noise.png", dpi=90)
@@ -228,10 +252,13 @@ def main():
     plus, minus = screen()
     normal, test = supply()
     figures = noise()
+    normal_gain4 = -1000 * printed(gain4_file("supply", "run.log", folder="supply_gain4"), "idd_normal")[-1]
+    test_gain4 = -1000 * printed(gain4_file("supply", "run.log", folder="supply_gain4"), "idd_test")[-1]
 
     print(f"offset sigma at tt: {sigma:.3f} mV over 50 samples")
     for corner, up, down, idle, screening in zip(CORNERS, plus, minus, normal, test):
         print(f"{corner}: screen trip {up:.2f} / {down:.2f} mV, supply {idle:.3f} mA normal, {screening:.3f} mA test")
+    print(f"tt with GAIN high: supply {normal_gain4:.3f} mA normal, {test_gain4:.3f} mA test")
     for corner, values in figures.items():
         print(f"{corner}: noise {values['out_density_nv']:.1f} nV/rtHz out, {values['in_density_nv']:.1f} in at 250 kHz, "
               f"{values['out_rms_uv']:.1f} uV rms out, {values['in_rms_uv']:.1f} in, 10 kHz to 2 MHz")

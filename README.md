@@ -2,28 +2,34 @@
 
 Lomda is a fully differential baseband amplifier for the ADC of a low-IF receiver on IHP SG13G2.
 It runs from one 1.2 V supply (1.08 to 1.32 V) on sg13_lv devices, from -40 to 85 C, and drives
-each ADC input (2 pF) with a closed-loop gain of 2 at 1 Vpp differential. A built-in offset screen
-compares the output offset in a test mode against a window of plus and minus 13.5 mV and gives the
-production tester a PASS bit, so no precision instrument is needed. Outside test mode the window is
-switched off: it draws no current and hangs only a resistor into a floating node on each output.
+each ADC input (2 pF) at 1 Vpp differential with a closed-loop gain of 2, or of 4 with the pin GAIN
+high. A built-in offset screen compares the output offset in a test mode against a window of plus
+and minus 13.5 mV and gives the production tester a PASS bit, so no precision instrument is needed.
+Test mode always runs at a gain of 2, whatever GAIN says, so the screen trips at the same 4.5 mV of
+input offset in both settings. Outside test mode the window is switched off: it draws no current
+and hangs only a resistor into a floating node on each output.
 
 The op-amp is a two-stage Miller design. Its bias generator and its first-stage loads are
 wide-swing cascode current mirrors. The common-mode feedback folds its correction into the
 reference of the load mirror, so no CMFB device touches a first-stage node.
 
 ```
-            +------------------- lomda_analog ----------------------------------+
- INP --S1--+--Rin 9k--+-----------+                         +--- Rf 20k || Cf ---+
-           |          |  SUMP     |   lomda_ota             |                    |
-  VCMI--1k--S2        +---->[ lomda_input ]->[ lomda_output ]---+--> OUTP -------+-> 2 pF
-                      |  SUMN     |     ^        ^  Cc, Rz  |   |                |
- INN --S1--+--Rin 9k--+---->      |     |        |          |   +--> OUTN -------+-> 2 pF
+            +------------------- lomda_analog ---------------------------------------+
+ INP --S1--+--Rin 9k--+-----------+                         +-- Rf 20k || 2 Cf --G2--+
+           |          |  SUMP     |   lomda_ota             +-- Rf 40k ||   Cf --G4--+
+  VCMI--1k--S2        +---->[ lomda_input ]->[ lomda_output ]---+--> OUTP ------------+-> 2 pF
+                      |  SUMN     |     ^        ^  Cc, Rz  |   |                     |
+ INN --S1--+--Rin 9k--+---->      |     |        |          |   +--> OUTN ------------+-> 2 pF
   VCMI--1k--S2                    |  [ lomda_cmfb ] <-- SENSEP, SENSEN (tied to OUTP, OUTN)
                                   |  [ lomda_bias ] <-- IREF
                                   +-------------------------+
    OUTP, OUTN --> lomda_window: 2 x lomda_comparator (hi, lo) --> HI, LO
-   CLK, RST_N, TEST --> lomda_sequencer (SystemVerilog, d_cosim) --> TEST_EN, CMP_CLK, PASS, DONE
+   CLK, RST_N, TEST, GAIN --> lomda_sequencer (SystemVerilog, d_cosim)
+                          --> TEST_EN, GAIN_EN (GAIN and not TEST_EN), CMP_CLK, PASS, DONE
 ```
+
+G2 and G4 are the gain switches on the summing-node side, closed by GAIN_EN's complement and by
+GAIN_EN. The feedback paths of the N side mirror those drawn for the P side.
 
 The five leaf cells are xschem schematics in `xschem/`. The levels above them are hand-written
 SPICE in `spice/`, the sequencer is `rtl/lomda_sequencer.sv`, and the benches are plain ngspice
@@ -48,9 +54,16 @@ Every figure comes from one of three views:
 ## Commands
 
 ```
-make setup     # packages for a fresh machine (apt and pip, as root)
+make setup     # packages for a fresh machine (apt, as root) and the project's Python in build/venv
 make           # build from source and run the main job, the system bench at tt
 ```
+
+`make setup` installs make, patch and python3-venv from Debian, makes a virtual environment in
+`build/venv` from the system's own `python3` and installs `requirements.txt` and
+`doc/requirements.txt` into it. Debian's python3 refuses a pip install into itself (externally
+managed, PEP 668), so nothing goes into the system's Python. The build, every bench command and post
+that `signoff` runs, and the tests use `build/venv/bin/python`. `make clean` removes it with the
+rest of the build tree.
 
 `make` netlists the schematics, builds the sequencer for ngspice's d_cosim, compiles the Verilog-A
 model, draws and extracts the core, and runs the whole IP at tt: a 250 kHz tone through the
