@@ -289,3 +289,20 @@ long, low-threshold pair leaked 1.3 to 3.5 uA a comparator through its loads at 
 at ff, 1.08 V, 85 C, passives wcs, and at tt, 1.08 V, 85 C), against the bench's limit of 1 uA.
 Left floating, the common source rises until the pair cuts itself off, and the same crossings
 drew 9 to 55 nA. The hold device is gone.
+
+Gain monitor racing the stimulus in the sequencer testbench
+-----------------------------------------------------------
+The first check of GAIN_EN in the sequencer testbench looked 1 ns after each change of GAIN,
+TEST_EN or reset. The stimulus in reset also stepped GAIN every 1 ns, so the check raced the next
+step and counted 4 failures on correct RTL. The check now looks 0.5 ns after a change, which still
+gives a netlist's zero-delay gates time to settle and comes before any input moves again.
+
+Open loop in the network bench at a gain of 4
+---------------------------------------------
+The network bench first read a gain of 36602 with GAIN high. Inside ``.control``, ``alter vgain
+dc={vdd}`` set 0 V, because braces are not evaluated there, so both gain switches were off and the
+ideal amplifier ran open loop. The bench now reads the supply after an ``op`` into a variable and
+alters the source to that. Two more traps of the control language were met in the same bench:
+``echo name$var\_suffix`` reads a variable called ``var_suffix`` (``name{$var}_suffix`` works), and
+a vector of one ``ac`` run cannot be read after the next analysis, so it is carried in a ``set``
+variable.
