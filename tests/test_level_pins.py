@@ -3,10 +3,23 @@ from pathlib import Path
 import pytest
 
 from lomda import netlist
-from test_window_pins import instances
+from test_window_pins import SOURCES
 
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = ["lomda_feedback", "lomda_analog", "lomda_ip", "lomda_sequencer_io"]
+
+
+def instances(cell):
+    """Every instance of cell in the levels and benches, parameters aside, as (file, nets)."""
+    found = []
+    for path in SOURCES:
+        for line in netlist.logical_lines(path.read_text()):
+            words = line.split()
+            if words[0][0] in "xX":
+                _, nets, model = netlist.instance(words)
+                if model == cell:
+                    found.append((path.name, nets))
+    return found
 
 
 def ports(cell):

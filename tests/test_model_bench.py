@@ -44,7 +44,9 @@ def test_thd_without_an_output_fails(bench, tmp_path):
 def test_thd_is_taken_as_the_thd_bench_takes_it(bench):
     deck = (ROOT / "benches" / "thd.sp").read_text()
     source = re.search(r"^vinp inp_s 0 sin\(0\.2 (\S+) (\S+)\)", deck, re.M)
-    assert float(source[1]) == bench.THD_SOURCE
+    # the thd deck scales its source with the gain parameter, and the model bench runs at a gain of 2
+    amplitude = re.fullmatch(r"\{(\S+)/\(1\+gain\)\}", source[1])
+    assert amplitude and float(amplitude[1]) == bench.THD_SOURCE
     assert float(source[2].replace("k", "e3")) == bench.THD_TONE_HZ
     assert re.search(r"^tran 2n 24u 0 5n$", deck, re.M)
     assert (bench.THD_STEP, bench.THD_STOP, bench.THD_MAX_STEP) == (2e-9, 24e-6, 5e-9)

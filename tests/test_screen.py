@@ -123,3 +123,29 @@ def test_shift_lines_keep_the_draw_in_ngspice(tmp_path, offset_mv, expected):
     values = dict(re.findall(r"^(first|second)\s*=\s*(\S+)", done.stdout, re.M))
     assert done.returncode == 0 and set(values) == {"first", "second"}, done.stdout + done.stderr
     assert [float(values["first"]), float(values["second"])] == pytest.approx(expected, abs=1e-9)
+
+
+def gain_high_errors(monkeypatch, tmp_path, capsys, threshold):
+    model_part(monkeypatch, 0.0, threshold)
+    screen.check_at_gain_high(tmp_path, "device")
+    return int(re.search(r"^errors = (\d+)$", capsys.readouterr().out, re.M)[1])
+
+
+def test_screen_at_gain_of_two_meets_every_expectation(monkeypatch, tmp_path, capsys):
+    assert gain_high_errors(monkeypatch, tmp_path, capsys, 4.5) == 0
+
+
+def test_screen_left_at_gain_of_four_fails_the_passing_part(monkeypatch, tmp_path, capsys):
+    # at a noise gain of 5 the window's 13.5 mV is 2.7 mV at the input, so both 3.5 mV parts fail
+    assert gain_high_errors(monkeypatch, tmp_path, capsys, 2.7) == 2
+
+
+def test_screen_that_never_fails_misses_both_failing_parts(monkeypatch, tmp_path, capsys):
+    assert gain_high_errors(monkeypatch, tmp_path, capsys, 100.0) == 2
+
+
+@pytest.mark.parametrize("level", ["0.5", "2"])
+def test_gain_level_other_than_zero_or_one_is_refused(monkeypatch, level):
+    monkeypatch.setenv("SIGNOFF_GAIN", level)
+    with pytest.raises(ValueError, match="SIGNOFF_GAIN"):
+        screen.gain_level()
