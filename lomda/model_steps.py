@@ -22,7 +22,9 @@ SAMPLE = 0.2e-9
 ITERATIONS = 14
 # a capacitor line and its two sides, each with its unit suffix if it has one
 SIDES = r" (w|l)=([\d.e+-]+)(u?) (w|l)=([\d.e+-]+)(u?)"
-FEEDBACK_CAPACITOR = re.compile(r"^(xcf[pn] \S+ \S+ cap_cmim)" + SIDES, re.M | re.I)
+# every Cf unit, the one straight across and the one switched in with the gain-2 string
+FEEDBACK_CAPACITOR = re.compile(r"^(xcf2?[pn] \S+ \S+ cap_cmim)" + SIDES, re.M | re.I)
+FEEDBACK_UNITS = 4
 MILLER_CAPACITOR = re.compile(r"^(X\S+ d1[pn] xoutput_z[pn] cap_cmim)" + SIDES, re.M)
 
 
@@ -33,8 +35,8 @@ def bench():
     return module
 
 
-def scaled_area(text, pattern, capacitor, kind):
-    """Text with both capacitors that pattern finds scaled in area."""
+def scaled_area(text, pattern, capacitor, kind, units=2):
+    """Text with the capacitors that pattern finds scaled in area; there must be exactly units of them."""
     side = capacitor ** 0.5
 
     def one(match):
@@ -42,14 +44,14 @@ def scaled_area(text, pattern, capacitor, kind):
                 f"{match[5]}={float(match[6]) * side:.5g}{match[7]}")
 
     text, count = pattern.subn(one, text)
-    if count != 2:
-        raise RuntimeError(f"found {count} {kind} capacitors, not 2")
+    if count != units:
+        raise RuntimeError(f"found {count} {kind} capacitors, not {units}")
     return text
 
 
 def scaled(text, capacitor):
-    """Feedback network text with both feedback capacitors scaled in area."""
-    return scaled_area(text, FEEDBACK_CAPACITOR, capacitor, "feedback")
+    """Feedback network text with every feedback capacitor unit scaled in area."""
+    return scaled_area(text, FEEDBACK_CAPACITOR, capacitor, "feedback", FEEDBACK_UNITS)
 
 
 def miller_scaled(text, capacitor):

@@ -40,14 +40,18 @@ def test_model_settles_with_the_transistors(name):
     assert abs(model.settle - transistors.settle) / transistors.settle <= 0.10
 
 
-def test_copy_scales_both_feedback_capacitors():
+def test_copy_scales_every_feedback_capacitor_unit():
     text = ("xcfp OUTN SUMP cap_cmim w=24e-6 l=24e-6 m=1\nxcfn OUTP SUMN cap_cmim w=24e-6 l=24e-6 m=1\n"
+            "xcf2p OUTN f2p20 cap_cmim w=24e-6 l=24e-6 m=1\nxcf2n OUTP f2n20 cap_cmim w=24e-6 l=24e-6 m=1\n"
             "xwire_sump SUMP VSS cparasitic C=15f\n")
     copy = model_steps.scaled(text, 0.25)
-    assert copy.count("w=1.2e-05 l=1.2e-05") == 2
+    assert copy.count("w=1.2e-05 l=1.2e-05") == 4
     assert "C=15f" in copy
-    with pytest.raises(RuntimeError, match="1 feedback"):
+    with pytest.raises(RuntimeError, match="3 feedback capacitors, not 4"):
         model_steps.scaled(text.split("\n", 1)[1], 0.25)
+    # the straight-across units alone, as the network had them before the second gain
+    with pytest.raises(RuntimeError, match="2 feedback capacitors, not 4"):
+        model_steps.scaled("".join(text.splitlines(keepends=True)[:2]), 0.25)
 
 
 def test_copy_replaces_the_product_feedback_level(tmp_path, monkeypatch):
@@ -56,8 +60,9 @@ def test_copy_replaces_the_product_feedback_level(tmp_path, monkeypatch):
     path = model_steps.make_copy(core, 0.5)
     text = path.read_text()
     assert "lomda_ota" in text and "lomda_feedback" in text
-    assert "w=1.6971e-05 l=1.6971e-05" in text
-    assert model_steps.FEEDBACK.read_text().count("w=24e-6 l=24e-6") == 2
+    assert text.count("w=1.2e-05 l=1.2e-05") == 4
+    assert "16.97e-6" not in text.split(".subckt lomda_feedback", 1)[1]
+    assert model_steps.FEEDBACK.read_text().count("w=16.97e-6 l=16.97e-6") == 4
 
 
 def test_miller_copy_scales_both_sides():
