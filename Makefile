@@ -132,8 +132,9 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-# long records on the model (THD against frequency and amplitude, a long spectrum), fitted at
-# every corner, with the thd bench on transistors beside them; recorded in doc/model_records.rst
+# long records on the model (THD against frequency and amplitude, a long spectrum) at gains of 2
+# and 4, fitted at every corner, with the thd bench on transistors beside them; recorded in
+# doc/model_records.rst
 .PHONY: model-records
 model-records: netlists ota layout extracted model
 	$(PYTHON) -m lomda.model_records

@@ -29,7 +29,13 @@ TONE_HZ = 250e3
 FULL_VPP = 1.0
 FREQUENCIES_HZ = (10e3, 20e3, 50e3, 100e3, 250e3, 500e3, 1e6, 2e6)
 AMPLITUDES_VPP = (0.25, 0.5, 0.75, 1.0, 1.2, 1.4)
-CLOSED_GAIN = 2.0
+
+# closed-loop gains, each with the decks' gain parameter and the thd bench's row on transistors
+GAINS = (2.0, 4.0)
+GAIN_SETTING = {2.0: 0, 4.0: 1}
+THD_ROWS = {2.0: ("thd", ""), 4.0: ("thd_gain4", "gain=1")}
+# A gain setting that did not take leaves the output at half or twice its target.
+OUTPUT_TOLERANCE = 0.1
 
 # record lengths, in cycles of the tone
 SETTLE_CYCLES = 2
@@ -37,6 +43,7 @@ SETTLE_LEAST_S = 2e-6
 MEASURE_CYCLES = 8
 STEPS_PER_CYCLE = 1000
 LONG_CORNER = "tt"
+LONG_GAINS = GAINS
 LONG_CYCLES = 200
 LONG_POINTS_PER_CYCLE = 64
 LONG_STEPS_PER_CYCLE = 2000
@@ -55,6 +62,9 @@ DECK = """* Lomda model record, {title}
 .include {root}/spice/lomda_window.spice
 .include {root}/benches/normal_mode.inc
 .options {options}
+
+* The last .param of a name is the one that ngspice keeps, so this one follows normal_mode.inc.
+.param gain={setting}
 
 * IREF has no sink in the model, so a resistor holds its node
 riref iref 0 50k
@@ -95,6 +105,7 @@ class Corner(NamedTuple):
 
 class Point(NamedTuple):
     corner: str
+    gain: float
     frequency_hz: float
     target_vpp: float
     vpp: float
@@ -224,8 +235,12 @@ def read_corner(folder, parameters):
     return Corner(name, vdd, temp, folder / "header.spice", fit, read_load(folder / "thd_transistors.sp"))
 
 
-def read_values(path, row):
-    """Figures of one row in a signoff values.csv, by corner."""
+def read_values(path, row, setting=""):
+    """Figures of one row in a signoff values.csv, by corner.
+
+    A row run at a setting of its own names it after the corner ("tt gain=1"), and every line of
+    that row must carry exactly that setting.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
@@ -237,8 +252,11 @@ def read_values(path, row):
         for line in reader:
             if line["row"] != row:
                 continue
+            where = (line["where"] or "").split()
+            if not where or " ".join(where[1:]) != setting:
+                raise RecordError(f"{path}: {row} at {line['where']!r}, where {setting or 'no setting'} was expected")
             try:
-                found[line["where"]] = float(line["value"])
+                found[where[0]] = float(line["value"])
             except (TypeError, ValueError):
                 raise RecordError(f"{path}: {row} at {line['where']} is {line['value']!r}") from None
     return found
@@ -276,12 +294,12 @@ def settle_cycles(frequency):
     return max(SETTLE_CYCLES, math.ceil(SETTLE_LEAST_S * frequency))
 
 
-def deck(corner, parameters, root, frequency, vpp, cycles, steps_per_cycle, title):
+def deck(corner, parameters, root, gain, frequency, vpp, cycles, steps_per_cycle, title):
     period = 1 / frequency
-    source = vpp / CLOSED_GAIN / 4
+    source = vpp / gain / 4
     values = " ".join(f"{name}={corner.fit[name]:.10g}" for name in parameters)
     return DECK.format(title=title, header=corner.header.resolve(), cells=corner.header.with_name("cells.spice").resolve(),
-                       root=root, options=OPTIONS, load=corner.load,
+                       root=root, options=OPTIONS, setting=GAIN_SETTING[gain], load=corner.load,
                        source=f"{source:.10g}", minus=f"{-source:.10g}", frequency=f"{frequency:.10g}",
                        parameters=values, step=f"{period / steps_per_cycle:.6g}",
                        stop=f"{(settle_cycles(frequency) + cycles) * period:.10g}")
@@ -304,11 +322,15 @@ def run(folder, text):
     return wrdata.scale(data), wrdata.vector(data, "v(outp)") - wrdata.vector(data, "v(outn)")
 
 
-def measure(corner, frequency, target, time_s, signal, cycles):
+def measure(corner, gain, frequency, target, time_s, signal, cycles):
     result = spectrum.thd(time_s, signal, frequency, cycles)
+    where = f"{corner}, a gain of {gain:g}, {frequency:g} Hz and {target:g} Vpp"
     if not math.isfinite(result.thd_dbc):
-        raise RecordError(f"THD at {corner}, {frequency:g} Hz and {target} Vpp is not a number")
-    return Point(corner, frequency, target, 2 * result.amplitude, result.thd_dbc, result.levels_dbc)
+        raise RecordError(f"THD at {where} is not a number")
+    vpp = 2 * result.amplitude
+    if abs(vpp - target) > OUTPUT_TOLERANCE * target:
+        raise RecordError(f"the output at {where} is {vpp:.3f} Vpp, off its target")
+    return Point(corner, gain, frequency, target, vpp, result.thd_dbc, result.levels_dbc)
 
 
 def long_spectrum(time_s, signal, frequency, cycles, points_per_cycle, harmonics=9):
@@ -336,6 +358,7 @@ def long_spectrum(time_s, signal, frequency, cycles, points_per_cycle, harmonics
 class Job(NamedTuple):
     kind: str
     corner: Corner
+    gain: float
     frequency: float
     vpp: float
 
@@ -346,15 +369,16 @@ def simulate(job, parameters, root, work):
     else:
         cycles, steps = MEASURE_CYCLES, STEPS_PER_CYCLE
     label = f"{job.frequency / 1e3:g}khz_{job.vpp:g}vpp"
-    folder = work / job.corner.name / f"{job.kind}_{label}"
-    title = f"{job.kind}, {job.corner.name}, {job.frequency / 1e3:g} kHz, {job.vpp:g} Vpp differential output"
-    text = deck(job.corner, parameters, root, job.frequency, job.vpp, cycles, steps, title)
+    folder = work / job.corner.name / f"gain{job.gain:g}" / f"{job.kind}_{label}"
+    title = (f"{job.kind}, {job.corner.name}, gain {job.gain:g}, {job.frequency / 1e3:g} kHz, "
+             f"{job.vpp:g} Vpp differential output")
+    text = deck(job.corner, parameters, root, job.gain, job.frequency, job.vpp, cycles, steps, title)
     started = time.monotonic()
     time_s, signal = run(folder, text)
     elapsed = time.monotonic() - started
     if job.kind == "long":
         return long_spectrum(time_s, signal, job.frequency, cycles, points), elapsed
-    return measure(job.corner.name, job.frequency, job.vpp, time_s, signal, cycles), elapsed
+    return measure(job.corner.name, job.gain, job.frequency, job.vpp, time_s, signal, cycles), elapsed
 
 
 # signoff runs of the transistors
@@ -419,11 +443,29 @@ def parameter_rows(corners, settling, agreement):
     return rows
 
 
+def gain_words(gain):
+    return f"a gain of {gain:g}"
+
+
+def comparison(compared, gain):
+    """One sentence on how the model reads against the transistors at one gain."""
+    if not compared:
+        return []
+    spread = (f"by {abs(compared[0]):.1f} dB" if len(compared) == 1 else
+              f"by {min(map(abs, compared)):.1f} to {max(map(abs, compared)):.1f} dB over the "
+              f"{len(compared)} corners compared")
+    side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else None
+    if side:
+        return [f"At {gain_words(gain)} the model reads {side} than the transistors, {spread}."]
+    return [f"At {gain_words(gain)} the model reads lower than the transistors at some corners and higher at "
+            f"others, {spread}."]
+
+
 def document(corners, settling, agreement, points, long, transistors, limits, fit_run, thd_run, elapsed_s,
              failed=None):
     limit, stretch = limits
     names = [corner.name for corner in corners]
-    by_key = {(point.corner, point.frequency_hz, point.target_vpp): point for point in points}
+    by_key = {(point.corner, point.gain, point.frequency_hz, point.target_vpp): point for point in points}
     lines = [
         "Model records",
         "=============",
@@ -438,6 +480,12 @@ def document(corners, settling, agreement, points, long, transistors, limits, fi
         "the table below). THD is taken as the thd bench takes it, by a coherent FFT of the differential",
         f"output over the last {MEASURE_CYCLES} whole cycles of the tone after settling, up to the ninth harmonic.",
         "",
+        "Every record is taken at both settings of GAIN. The decks' ``gain`` parameter selects the network's",
+        "gain-2 string with both Cf units (GAIN low) or its gain-4 string with one Cf unit (GAIN high), and",
+        "each source is set to a quarter of the target differential output over the gain, so that both",
+        "gains are compared at the same output. For example, 1 Vpp at a gain of 4 takes 62.5 mV peak on",
+        "each side.",
+        "",
         "The model's distortion comes from the second stage's gain, which falls as each output nears its",
         "rail. The model bench fits that profile at each corner to an open-loop DC sweep of the transistors,",
         "and places it where the transistors have it, in the first-stage node behind the Miller integrator,",
@@ -449,9 +497,10 @@ def document(corners, settling, agreement, points, long, transistors, limits, fi
         "Fitted parameters",
         "-----------------",
         "",
-        "The last two rows are the model bench's agreement figures against the transistors in the same",
-        "decks: the difference of the closed-loop 1 % settling time, and the difference of THD at 1 Vpp",
-        "differential output and 250 kHz.",
+        "The model bench fits the op-amp alone, so one fit at each corner serves both gains, and only the",
+        "feedback network around it changes with GAIN. The last two rows are the model bench's agreement",
+        "figures against the transistors in the same decks, at a gain of 2: the difference of the",
+        "closed-loop 1 % settling time, and the difference of THD at 1 Vpp differential output and 250 kHz.",
         "",
         *list_table(["Parameter", *names], parameter_rows(corners, settling, agreement)),
         "",
@@ -463,28 +512,25 @@ def document(corners, settling, agreement, points, long, transistors, limits, fi
         "circuit with the op-amp core extracted (signoff's table calls the run schematic, because the",
     ]
     if thd_run:
-        lines.append(f"window stays schematic), from the run ``{thd_run}``.")
+        rows = " and ".join(f"``{row}`` at {gain_words(gain)}" for gain, (row, _) in THD_ROWS.items())
+        lines += [f"window stays schematic), from the run ``{thd_run}`` (rows {rows})."]
     else:
         lines.append("window stays schematic). The comparison with the transistors was not run.")
     rows = []
-    for name in names:
-        point = by_key[(name, TONE_HZ, FULL_VPP)]
-        theirs = transistors.get(name)
-        rows.append([name, dbc(point.thd_dbc), status(point.thd_dbc, limit, stretch),
-                     dbc(theirs) if theirs is not None else "not run", status(theirs, limit, stretch)])
-    lines += ["", *list_table(["Corner", "Model (dBc)", "Model status", "Transistors (dBc)", "Transistors status"],
-                              rows), ""]
-    compared = [by_key[(name, TONE_HZ, FULL_VPP)].thd_dbc - transistors[name] for name in names if name in transistors]
-    if compared:
-        side = "lower" if max(compared) < 0 else "higher" if min(compared) > 0 else None
-        spread = (f"by {abs(compared[0]):.1f} dB" if len(compared) == 1 else
-                  f"by {min(map(abs, compared)):.1f} to {max(map(abs, compared)):.1f} dB over the "
-                  f"{len(compared)} corners compared")
-        if side:
-            lines += [f"The model reads {side} than the transistors, {spread}.", ""]
-        else:
-            lines += [f"The model reads lower than the transistors at some corners and higher at others, "
-                      f"{spread}.", ""]
+    for gain in GAINS:
+        for name in names:
+            point = by_key[(name, gain, TONE_HZ, FULL_VPP)]
+            theirs = transistors.get(gain, {}).get(name)
+            rows.append([name, f"{gain:g}", dbc(point.thd_dbc), status(point.thd_dbc, limit, stretch),
+                         dbc(theirs), status(theirs, limit, stretch)])
+    lines += ["", *list_table(["Corner", "Gain", "Model (dBc)", "Model status", "Transistors (dBc)",
+                               "Transistors status"], rows), ""]
+    for gain in GAINS:
+        figures = transistors.get(gain, {})
+        compared = [by_key[(name, gain, TONE_HZ, FULL_VPP)].thd_dbc - figures[name] for name in names if name in figures]
+        lines += comparison(compared, gain)
+    if lines[-1]:
+        lines.append("")
 
     for bench, code in (failed or {}).items():
         lines += [f"The signoff run of the {bench} bench ended with status {code}, so its figures above may",
@@ -495,51 +541,58 @@ def document(corners, settling, agreement, points, long, transistors, limits, fi
     if misses:
         lines.append(f"These points of the sweeps read worse than the specification's {limit:g} dBc. The limit")
         lines.append("applies at 1 Vpp and 250 kHz alone, and the other points are shown against it for scale.")
-        lines += ["", *list_table(["Corner", "Frequency (kHz)", "Output (Vpp)", "THD (dBc)"],
-                                  [[point.corner, f"{point.frequency_hz / 1e3:g}", f"{point.target_vpp:g}",
-                                    dbc(point.thd_dbc)] for point in misses]), ""]
+        misses.sort(key=lambda point: (point.gain, names.index(point.corner), point.frequency_hz, point.target_vpp))
+        lines += ["", *list_table(["Corner", "Gain", "Frequency (kHz)", "Output (Vpp)", "THD (dBc)"],
+                                  [[point.corner, f"{point.gain:g}", f"{point.frequency_hz / 1e3:g}",
+                                    f"{point.target_vpp:g}", dbc(point.thd_dbc)] for point in misses]), ""]
     else:
         lines += [f"No point of either sweep reads worse than the specification's {limit:g} dBc.", ""]
 
-    lines += ["THD against frequency", "---------------------", "",
-              "At 1 Vpp differential output (dBc).", ""]
-    rows = [[f"{frequency / 1e3:g}", *(dbc(by_key[(name, frequency, FULL_VPP)].thd_dbc) for name in names)]
-            for frequency in FREQUENCIES_HZ]
-    lines += [*list_table(["Frequency (kHz)", *names], rows), "",
+    lines += ["THD against frequency", "---------------------", ""]
+    for gain in GAINS:
+        rows = [[f"{frequency / 1e3:g}", *(dbc(by_key[(name, gain, frequency, FULL_VPP)].thd_dbc) for name in names)]
+                for frequency in FREQUENCIES_HZ]
+        lines += [f"At 1 Vpp differential output and {gain_words(gain)} (dBc).", "",
+                  *list_table(["Frequency (kHz)", *names], rows), ""]
+    lines += ["In the plot, a gain of 2 is drawn solid and a gain of 4 dashed.", "",
               ".. image:: plots/model_thd_frequency.png", ""]
 
     lines += ["THD against amplitude", "---------------------", "",
-              "At 250 kHz (dBc). The output column is the target, set by the source amplitude through the",
-              "nominal gain of 2.", ""]
-    rows = [[f"{vpp:g}", *(dbc(by_key[(name, TONE_HZ, vpp)].thd_dbc) for name in names)] for vpp in AMPLITUDES_VPP]
-    lines += [*list_table(["Output (Vpp)", *names], rows), "",
-              ".. image:: plots/model_thd_amplitude.png", ""]
+              "The output column is the target, set by the source amplitude through the nominal gain.", ""]
+    for gain in GAINS:
+        rows = [[f"{vpp:g}", *(dbc(by_key[(name, gain, TONE_HZ, vpp)].thd_dbc) for name in names)]
+                for vpp in AMPLITUDES_VPP]
+        lines += [f"At 250 kHz and {gain_words(gain)} (dBc).", "", *list_table(["Output (Vpp)", *names], rows), ""]
+    lines += [".. image:: plots/model_thd_amplitude.png", ""]
 
-    if long is None:
-        lines += ["Long spectrum", "-------------", "",
-                  f"The long spectrum at {LONG_CORNER} was not run, because {LONG_CORNER} was not among the corners.", "",
+    lines += ["Long spectrum", "-------------", ""]
+    if not long:
+        lines += [f"The long spectrum at {LONG_CORNER} was not run, because {LONG_CORNER} was not among the corners.", "",
                   f"The whole target took {elapsed_s / 60:.1f} minutes."]
         return "\n".join(lines) + "\n"
-    harmonic_rows = [[f"{h}", dbc(level)] for h, level in long.harmonics_dbc.items()]
+    gains = [gain for gain in GAINS if gain in long]
+    first = long[gains[0]]
+    harmonic_rows = [[f"{h}", *(dbc(long[gain].harmonics_dbc.get(h)) for gain in gains)] for h in first.harmonics_dbc]
     lines += [
-        "Long spectrum",
-        "-------------",
+        f"A tone of 250 kHz at 1 Vpp at {LONG_CORNER} and "
+        f"{gain_words(gains[0]) if len(gains) == 1 else 'gains of ' + ' and '.join(f'{g:g}' for g in gains)},",
+        f"{first.cycles} whole cycles after settling, sampled coherently at {LONG_POINTS_PER_CYCLE} points a cycle "
+        "with no window,",
+        "so each harmonic falls in one bin. The floor is the median of every bin that holds no harmonic.",
+        "It is the simulator's own error (the transient's time steps and the resampling onto a uniform",
+        "grid), since ngspice's devices are silent in transient. A harmonic near the floor is not resolved.",
+        "The skirt around the tone is what is left of the start-up transient. The plot has a panel for",
+        "each gain.",
         "",
-        f"A tone of 250 kHz at 1 Vpp at {LONG_CORNER}, {long.cycles} whole cycles after settling, sampled coherently at",
-        f"{LONG_POINTS_PER_CYCLE} points a cycle with no window, so each harmonic falls in one bin. The floor is the median of",
-        "every bin that holds no harmonic. It is the simulator's own error (the transient's time steps and",
-        "the resampling onto a uniform grid), since ngspice's devices are silent in transient. A harmonic",
-        "near the floor is not resolved. The skirt around the tone is what is left of the start-up transient.",
+        *list_table(["Harmonic", *(f"Gain {gain:g} (dBc)" for gain in gains)], harmonic_rows),
         "",
-        *list_table(["Harmonic", "Level (dBc)"], harmonic_rows),
-        "",
-        f"The floor is {long.floor_dbc:.1f} dBc a bin, and the highest bin between the harmonics is",
-        f"{long.spur_dbc:.1f} dBc at {long.spur_hz / 1e3:.2f} kHz. The measured output is {long.vpp:.3f} Vpp.",
-        "",
-        ".. image:: plots/model_spectrum.png",
-        "",
-        f"The whole target took {elapsed_s / 60:.1f} minutes.",
     ]
+    for gain in gains:
+        record = long[gain]
+        lines += [f"At {gain_words(gain)} the floor is {record.floor_dbc:.1f} dBc a bin, and the highest bin",
+                  f"between the harmonics is {record.spur_dbc:.1f} dBc at {record.spur_hz / 1e3:.2f} kHz. "
+                  f"The measured output is {record.vpp:.3f} Vpp.", ""]
+    lines += [".. image:: plots/model_spectrum.png", "", f"The whole target took {elapsed_s / 60:.1f} minutes."]
     return "\n".join(lines) + "\n"
 
 
@@ -547,56 +600,65 @@ def plots(corners, points, long, limits, folder, fit_run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.lines import Line2D
 
     limit, stretch = limits
-    by_key = {(point.corner, point.frequency_hz, point.target_vpp): point for point in points}
+    by_key = {(point.corner, point.gain, point.frequency_hz, point.target_vpp): point for point in points}
     names = [corner.name for corner in corners]
     folder.mkdir(parents=True, exist_ok=True)
     subtitle = f"model, with the parameters fitted at each corner in {fit_run}"
+    styles = dict(zip(GAINS, ("-", "--")))
+    colours = {name: f"C{index}" for index, name in enumerate(names)}
 
-    def limit_lines(axes):
+    def finish(axes, title, path):
         axes.axhline(limit, color="black", linewidth=1, label=f"limit {limit:g} dBc")
-        axes.axhline(stretch, color="black", linewidth=1, linestyle="--", label=f"stretch {stretch:g} dBc")
+        axes.axhline(stretch, color="black", linewidth=1, linestyle=":", label=f"stretch {stretch:g} dBc")
+        handles, _ = axes.get_legend_handles_labels()
+        handles += [Line2D([], [], color="grey", linestyle=styles[gain], label=f"gain {gain:g}") for gain in GAINS]
+        axes.set_ylabel("THD (dBc)")
+        axes.set_title(f"{title}\n{subtitle}", fontsize=9)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(handles=handles, fontsize=7, ncol=3)
+        axes.figure.tight_layout()
+        axes.figure.savefig(folder / path, dpi=90)
+        plt.close(axes.figure)
 
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    for name in names:
-        axes.semilogx([f / 1e3 for f in FREQUENCIES_HZ], [by_key[(name, f, FULL_VPP)].thd_dbc for f in FREQUENCIES_HZ],
-                      marker="o", markersize=3, label=name)
-    limit_lines(axes)
+    # THD against frequency and amplitude
+    figure, axes = plt.subplots(figsize=(6, 3.8))
+    for gain in GAINS:
+        for name in names:
+            axes.semilogx([f / 1e3 for f in FREQUENCIES_HZ],
+                          [by_key[(name, gain, f, FULL_VPP)].thd_dbc for f in FREQUENCIES_HZ],
+                          color=colours[name], linestyle=styles[gain], marker="o", markersize=3,
+                          label=name if gain == GAINS[0] else None)
     axes.set_xlabel("Frequency (kHz)")
-    axes.set_ylabel("THD (dBc)")
-    axes.set_title(f"THD at 1 Vpp against frequency\n{subtitle}", fontsize=9)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(folder / "model_thd_frequency.png", dpi=90)
-    plt.close(figure)
+    finish(axes, "THD at 1 Vpp against frequency", "model_thd_frequency.png")
 
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    for name in names:
-        axes.plot(AMPLITUDES_VPP, [by_key[(name, TONE_HZ, vpp)].thd_dbc for vpp in AMPLITUDES_VPP],
-                  marker="o", markersize=3, label=name)
-    limit_lines(axes)
+    figure, axes = plt.subplots(figsize=(6, 3.8))
+    for gain in GAINS:
+        for name in names:
+            axes.plot(AMPLITUDES_VPP, [by_key[(name, gain, TONE_HZ, vpp)].thd_dbc for vpp in AMPLITUDES_VPP],
+                      color=colours[name], linestyle=styles[gain], marker="o", markersize=3,
+                      label=name if gain == GAINS[0] else None)
     axes.set_xlabel("Differential output (Vpp)")
-    axes.set_ylabel("THD (dBc)")
-    axes.set_title(f"THD at 250 kHz against amplitude\n{subtitle}", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(folder / "model_thd_amplitude.png", dpi=90)
-    plt.close(figure)
+    finish(axes, "THD at 250 kHz against amplitude", "model_thd_amplitude.png")
 
-    if long is None:
+    # long spectrum, one panel a gain
+    if not long:
         return
-    figure, axes = plt.subplots(figsize=(6, 3.6))
-    axes.plot(long.frequency_hz[1:] / 1e6, long.level_dbc[1:], linewidth=0.6)
-    axes.axhline(long.floor_dbc, color="grey", linestyle=":", linewidth=1, label=f"floor {long.floor_dbc:.0f} dBc")
-    axes.set_xlabel("Frequency (MHz)")
-    axes.set_ylabel("Level (dBc per bin)")
-    axes.set_title(f"Spectrum at 250 kHz and 1 Vpp, {long.cycles} cycles\n"
-                   f"model, with the parameters fitted at {LONG_CORNER} in {fit_run}", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7)
+    gains = [gain for gain in GAINS if gain in long]
+    figure, panels = plt.subplots(len(gains), 1, figsize=(6, 2.2 + 1.8 * len(gains)), sharex=True, squeeze=False)
+    for gain, axes in zip(gains, panels[:, 0]):
+        record = long[gain]
+        axes.plot(record.frequency_hz[1:] / 1e6, record.level_dbc[1:], linewidth=0.6, label=f"gain {gain:g}")
+        axes.axhline(record.floor_dbc, color="grey", linestyle=":", linewidth=1,
+                     label=f"floor {record.floor_dbc:.0f} dBc")
+        axes.set_ylabel("Level (dBc per bin)")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7, loc="upper right")
+    panels[-1, 0].set_xlabel("Frequency (MHz)")
+    panels[0, 0].set_title(f"Spectrum at 250 kHz and 1 Vpp, {long[gains[0]].cycles} cycles\n"
+                           f"model, with the parameters fitted at {LONG_CORNER} in {fit_run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(folder / "model_spectrum.png", dpi=90)
     plt.close(figure)
@@ -606,13 +668,17 @@ def plots(corners, points, long, limits, folder, fit_run):
 
 def jobs(corners):
     found = []
-    for corner in corners:
-        for frequency in FREQUENCIES_HZ:
-            found.append(Job("frequency", corner, frequency, FULL_VPP))
-        for vpp in AMPLITUDES_VPP:
-            if vpp != FULL_VPP:
-                found.append(Job("amplitude", corner, TONE_HZ, vpp))
-    long = [Job("long", corner, TONE_HZ, FULL_VPP) for corner in corners if corner.name == LONG_CORNER]
+    for gain in GAINS:
+        for corner in corners:
+            for frequency in FREQUENCIES_HZ:
+                found.append(Job("frequency", corner, gain, frequency, FULL_VPP))
+            for vpp in AMPLITUDES_VPP:
+                if vpp != FULL_VPP:
+                    found.append(Job("amplitude", corner, gain, TONE_HZ, vpp))
+
+    # the long runs go first, so that the sweeps fill in around them
+    long = [Job("long", corner, gain, TONE_HZ, FULL_VPP)
+            for gain in LONG_GAINS for corner in corners if corner.name == LONG_CORNER]
     return [*long, *found]
 
 
@@ -662,19 +728,20 @@ def main(argv=None):
         missing = [name for name in corner_names if name not in figures]
         if missing:
             raise RecordError(f"the model bench run has no {row} figure at {', '.join(missing)}")
-    transistors = {}
+    transistors = {gain: {} for gain in GAINS}
     if thd_run:
-        transistors = read_values(thd_run / "spec" / "values.csv", "thd")
-        missing = [name for name in corner_names if name not in transistors]
-        if missing:
-            raise RecordError(f"the thd run has no figure at {', '.join(missing)}")
+        for gain, (row, setting) in THD_ROWS.items():
+            transistors[gain] = read_values(thd_run / "spec" / "values.csv", row, setting)
+            missing = [name for name in corner_names if name not in transistors[gain]]
+            if missing:
+                raise RecordError(f"the thd run has no {row} figure at {', '.join(missing)}")
 
     # model runs, two at a time, once the plots can be drawn
     check_plotting()
     start_file(args.work / "init", root)
     os.environ["SPICE_USERINIT_DIR"] = str((args.work / "init").resolve())
     work = args.work / "runs"
-    points, long = [], None
+    points, long = [], {}
     with concurrent.futures.ThreadPoolExecutor(NGSPICE_RUNS) as pool:
         futures = {pool.submit(simulate, job, parameters, root, work): job for job in jobs(corners)}
         failures = []
@@ -683,15 +750,17 @@ def main(argv=None):
             try:
                 result, elapsed = future.result()
             except (RecordError, ValueError, OSError) as error:
-                failures.append(f"{job.corner.name} {job.kind} {job.frequency:g} Hz {job.vpp:g} Vpp: {error}")
+                failures.append(f"{job.corner.name} gain {job.gain:g} {job.kind} {job.frequency:g} Hz "
+                                f"{job.vpp:g} Vpp: {error}")
                 continue
             if job.kind == "long":
-                long = result
-                print(f"long spectrum {job.corner.name}: floor {result.floor_dbc:.1f} dBc ({elapsed:.0f} s)")
+                long[job.gain] = result
+                print(f"long spectrum {job.corner.name}, gain {job.gain:g}: floor {result.floor_dbc:.1f} dBc "
+                      f"({elapsed:.0f} s)", flush=True)
             else:
                 points.append(result)
-                print(f"{result.corner} {result.frequency_hz / 1e3:g} kHz {result.target_vpp:g} Vpp: "
-                      f"THD {result.thd_dbc:.1f} dBc ({elapsed:.0f} s)")
+                print(f"{result.corner} gain {result.gain:g} {result.frequency_hz / 1e3:g} kHz "
+                      f"{result.target_vpp:g} Vpp: THD {result.thd_dbc:.1f} dBc ({elapsed:.0f} s)", flush=True)
     if failures:
         raise RecordError("model runs failed:\n  " + "\n  ".join(failures))
 

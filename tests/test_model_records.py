@@ -148,6 +148,21 @@ def test_values_by_corner():
     assert model_records.read_values(CASES / "model_records_values.csv", "thd") == {"tt": -88.5549, "ss_hot": -73.2}
 
 
+def test_gain4_values_by_corner():
+    found = model_records.read_values(CASES / "model_records_values.csv", "thd_gain4", "gain=1")
+    assert found == {"tt": -85.6265, "ss_hot": -71.9}
+
+
+def test_thd_rows_are_read_for_both_gains():
+    assert model_records.THD_ROWS == {2.0: ("thd", ""), 4.0: ("thd_gain4", "gain=1")}
+
+
+@pytest.mark.parametrize("row, setting", [("thd_gain4", ""), ("thd", "gain=1")])
+def test_values_at_another_setting_fail(row, setting):
+    with pytest.raises(RecordError, match="was expected"):
+        model_records.read_values(CASES / "model_records_values.csv", row, setting)
+
+
 def test_values_with_a_word_for_a_figure_fail(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text((CASES / "model_records_values.csv").read_text().replace("-73.2,dBc", "failed,dBc", 1))
@@ -157,6 +172,62 @@ def test_values_with_a_word_for_a_figure_fail(tmp_path):
 
 def test_limits_are_the_specification_rows():
     assert model_records.thd_limits(ROOT / model_records.LIMITS) == (-70.0, -76.0)
+
+
+# decks
+
+def deck_text(gain, vpp=1.0):
+    return model_records.deck(corner("tt"), PARAMETERS, ROOT, gain, 250e3, vpp, 8, 1000, "test")
+
+
+@pytest.mark.parametrize("gain, setting, source", [(2.0, 0, 0.125), (4.0, 1, 0.0625)])
+def test_deck_sets_the_gain_and_the_source_for_1_vpp(gain, setting, source):
+    text = deck_text(gain)
+    assert re.search(rf"^vinp inp_s 0 sin\(0\.2 {source} 250000\)$", text, re.M)
+    assert re.search(rf"^vinn inn_s 0 sin\(0\.2 -{source} 250000\)$", text, re.M)
+    assert re.findall(r"^\.param gain=(\S+)$", text, re.M) == [str(setting)]
+
+
+def test_gain4_deck_scales_the_source_with_the_output():
+    assert re.search(r"^vinp inp_s 0 sin\(0\.2 0\.0875 ", deck_text(4.0, 1.4), re.M)
+
+
+def test_gain_parameter_follows_the_default():
+    # ngspice keeps the last .param of a name, and normal_mode.inc holds gain=0
+    text = deck_text(4.0)
+    assert text.index(".param gain=1") > text.index("benches/normal_mode.inc")
+    assert "\n.param gain=0" in (ROOT / "benches" / "normal_mode.inc").read_text()
+
+
+def test_deck_has_no_gain_but_two_and_four():
+    with pytest.raises(KeyError):
+        deck_text(3.0)
+
+
+def sine(amplitude, f0=250e3, cycles=10):
+    time = np.linspace(0, cycles / f0, cycles * 1000 + 1)
+    return time, amplitude * np.sin(2 * np.pi * f0 * time)
+
+
+def test_output_at_its_target_is_measured():
+    point = model_records.measure("tt", 4.0, 250e3, 1.0, *sine(0.5), 8)
+    assert (point.gain, point.target_vpp) == (4.0, 1.0)
+    assert point.vpp == pytest.approx(1.0, rel=1e-3)
+
+
+def test_output_at_half_its_target_fails():
+    # the gain-4 source left at a gain of 2 gives half the output
+    with pytest.raises(RecordError, match="0.500 Vpp, off its target"):
+        model_records.measure("tt", 4.0, 250e3, 1.0, *sine(0.25), 8)
+
+
+def test_jobs_cover_both_gains():
+    found = model_records.jobs([corner("tt"), corner("ss_hot")])
+    sweeps = len(model_records.FREQUENCIES_HZ) + len(model_records.AMPLITUDES_VPP) - 1
+    for gain in (2.0, 4.0):
+        assert len([job for job in found if job.gain == gain and job.kind != "long"]) == 2 * sweeps
+    assert [(job.corner.name, job.gain) for job in found if job.kind == "long"] == [("tt", 2.0), ("tt", 4.0)]
+    assert found[0].kind == "long"
 
 
 # spectrum
@@ -182,60 +253,95 @@ def corner(name):
 
 def points(names, thd):
     found = []
-    for name in names:
-        for frequency in model_records.FREQUENCIES_HZ:
-            found.append(Point(name, frequency, 1.0, 1.0, thd(name, frequency, 1.0), {3: -90.0}))
-        for vpp in model_records.AMPLITUDES_VPP:
-            if vpp != 1.0:
-                found.append(Point(name, model_records.TONE_HZ, vpp, vpp, thd(name, model_records.TONE_HZ, vpp), {}))
+    for gain in (2.0, 4.0):
+        for name in names:
+            for frequency in model_records.FREQUENCIES_HZ:
+                found.append(Point(name, gain, frequency, 1.0, 1.0, thd(name, gain, frequency, 1.0), {3: -90.0}))
+            for vpp in model_records.AMPLITUDES_VPP:
+                if vpp != 1.0:
+                    found.append(Point(name, gain, model_records.TONE_HZ, vpp, vpp,
+                                       thd(name, gain, model_records.TONE_HZ, vpp), {}))
     return found
 
 
-LONG = Spectrum(np.arange(4.0), np.zeros(4), {2: -180.0, 3: -94.5}, -211.8, -154.5, 251.25e3, 1.0, 200)
+LONG = {2.0: Spectrum(np.arange(4.0), np.zeros(4), {2: -180.0, 3: -94.5}, -211.8, -154.5, 251.25e3, 1.0, 200),
+        4.0: Spectrum(np.arange(4.0), np.zeros(4), {2: -175.0, 3: -91.5}, -209.3, -150.5, 248.75e3, 0.999, 200)}
+TRANSISTORS = {2.0: {"tt": -88.6, "ss_hot": -73.2}, 4.0: {"tt": -85.6, "ss_hot": -71.9}}
 
 
 def test_document_lists_misses_and_the_comparison():
     names = ["tt", "ss_hot"]
-    records = points(names, lambda name, f, vpp: -65.0 if (name, vpp) == ("ss_hot", 1.4) else -90.0)
+    records = points(names, lambda name, gain, f, vpp: -65.0 if (name, gain, vpp) == ("ss_hot", 4.0, 1.4) else -90.0)
     text = model_records.document([corner(name) for name in names], {"tt": 0.88}, {"tt": 1.32}, records, LONG,
-                                  {"tt": -88.6, "ss_hot": -73.2}, (-70.0, -76.0), Path("fit"), Path("thd"), 600)
-    assert "   * - ss_hot\n     - 250\n     - 1.4\n     - -65.0" in text
-    assert "   * - ss_hot\n     - -90.0\n     - met, stretch met\n     - -73.2\n     - met, stretch missed" in text
+                                  TRANSISTORS, (-70.0, -76.0), Path("fit"), Path("thd"), 600)
+    assert "   * - ss_hot\n     - 4\n     - 250\n     - 1.4\n     - -65.0" in text
+    assert ("   * - ss_hot\n     - 2\n     - -90.0\n     - met, stretch met\n     - -73.2\n"
+            "     - met, stretch missed") in text
+    assert ("   * - ss_hot\n     - 4\n     - -90.0\n     - met, stretch met\n     - -71.9\n"
+            "     - met, stretch missed") in text
     assert "not read" in text
     assert ("   * - THD against the transistors at 1 Vpp, 250 kHz (dB)\n     - 1.3\n     - not read" in text)
     assert ("   * - Load on each output beside the network\n     - 2 pF, 30 fF of wire\n"
             "     - 2 pF, 30 fF of wire") in text
     assert "``fit``" in text and "``thd``" in text
-    assert "-94.5" in text and "-211.8" in text
+    assert "``thd`` at a gain of 2 and ``thd_gain4`` at a gain of 4" in text
+    assert "-94.5" in text and "-211.8" in text and "-91.5" in text and "-209.3" in text
+
+
+def test_document_names_the_gain_of_every_table():
+    records = points(["tt"], lambda name, gain, f, vpp: -90.0 if gain == 2.0 else -86.0)
+    text = model_records.document([corner("tt")], {}, {}, records, LONG, TRANSISTORS, (-70.0, -76.0), Path("fit"),
+                                  Path("thd"), 60)
+    for gain, figure in (("2", "-90.0"), ("4", "-86.0")):
+        frequency = text.index(f"At 1 Vpp differential output and a gain of {gain} (dBc).")
+        amplitude = text.index(f"At 250 kHz and a gain of {gain} (dBc).")
+        for start in (frequency, amplitude):
+            table = text[start:text.index("\n\n", text.index(":header-rows:", start) + 20)]
+            assert f"     - {figure}" in table
+    assert text.index("a gain of 2 (dBc)") < text.index("a gain of 4 (dBc)")
+    assert "one fit at each corner serves both gains" in text
+    assert "   * - Harmonic\n     - Gain 2 (dBc)\n     - Gain 4 (dBc)" in text
+    assert "At a gain of 4 the model reads lower than the transistors, by 0.4 dB." in text
 
 
 def test_document_without_transistors_says_so():
-    records = points(["tt"], lambda name, f, vpp: -90.0)
+    records = points(["tt"], lambda name, gain, f, vpp: -90.0)
     text = model_records.document([corner("tt")], {}, {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
     assert "was not run" in text
     assert "     - not run\n     - not run" in text
     assert "No point of either sweep" in text
 
 
-def test_document_with_a_point_missing_fails():
-    records = [point for point in points(["tt"], lambda name, f, vpp: -90.0) if point.frequency_hz != 2e6]
+@pytest.mark.parametrize("gain", [2.0, 4.0])
+def test_document_with_a_point_missing_fails(gain):
+    records = [point for point in points(["tt"], lambda name, g, f, vpp: -90.0)
+               if (point.gain, point.frequency_hz) != (gain, 2e6)]
     with pytest.raises(KeyError):
         model_records.document([corner("tt")], {}, {}, records, LONG, {}, (-70.0, -76.0), Path("fit"), None, 60)
 
 
 def test_document_names_a_failed_signoff_run():
-    records = points(["tt"], lambda name, f, vpp: -90.0)
-    text = model_records.document([corner("tt")], {}, {}, records, LONG, {"tt": -88.6}, (-70.0, -76.0), Path("fit"),
+    records = points(["tt"], lambda name, gain, f, vpp: -90.0)
+    text = model_records.document([corner("tt")], {}, {}, records, LONG, TRANSISTORS, (-70.0, -76.0), Path("fit"),
                                   Path("thd"), 60, {"thd": 1})
     assert "thd bench ended with status 1" in text
 
 
 def test_document_without_the_long_spectrum_says_so():
-    records = points(["ss_hot"], lambda name, f, vpp: -80.0)
+    records = points(["ss_hot"], lambda name, gain, f, vpp: -80.0)
     assert [job.kind for job in model_records.jobs([corner("ss_hot")])].count("long") == 0
-    text = model_records.document([corner("ss_hot")], {}, {}, records, None, {}, (-70.0, -76.0), Path("fit"), None,
+    text = model_records.document([corner("ss_hot")], {}, {}, records, {}, {}, (-70.0, -76.0), Path("fit"), None,
                                   60)
     assert "The long spectrum at tt was not run" in text
+
+
+def test_plots_draw_both_gains(tmp_path):
+    records = points(["tt"], lambda name, gain, f, vpp: -90.0 if gain == 2.0 else -86.0)
+    long = {gain: Spectrum(np.arange(64.0) * 25e3, -100 - np.arange(64.0), {3: -90.0}, -150.0, -120.0, 25e3, 1.0, 10)
+            for gain in (2.0, 4.0)}
+    model_records.plots([corner("tt")], records, long, (-70.0, -76.0), tmp_path, Path("fit"))
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["model_spectrum.png", "model_thd_amplitude.png",
+                                                              "model_thd_frequency.png"]
 
 
 # whole command
@@ -254,5 +360,37 @@ def test_run_without_its_fit_fails_before_simulating(tmp_path, monkeypatch):
     with pytest.raises(RecordError, match="tt/header.spice is missing"):
         model_records.main(["--work", str(tmp_path / "work"), "--doc", str(tmp_path / "records.rst"),
                             "--plots", str(tmp_path / "plots"), "--fit-run", str(fit_run), "--no-thd"])
+    assert not (tmp_path / "records.rst").exists()
+    assert not (tmp_path / "work" / "runs").exists()
+
+
+def finished_runs(tmp_path, thd_rows):
+    """A model bench run at ss_hot and a thd run holding only thd_rows, as signoff leaves them."""
+    fit_run = tmp_path / "fit"
+    folder = corner_folder(tmp_path)
+    fit = json.loads((folder / "fit.json").read_text())
+    fit |= {name: 1.0 for name in model_records.model_parameters(ROOT / model_records.MODEL_SOURCE) if name not in fit}
+    (folder / "fit.json").write_text(json.dumps(fit))
+    (fit_run / "spec" / "model").mkdir(parents=True)
+    folder.rename(fit_run / "spec" / "model" / "ss_hot")
+    (fit_run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nmodel_settling,ss_hot,0.9,%,schematic\n"
+        "model_thd_error,ss_hot,1.1,dB,schematic\n")
+    thd_run = tmp_path / "thd"
+    (thd_run / "spec").mkdir(parents=True)
+    lines = (CASES / "model_records_values.csv").read_text().splitlines()
+    (thd_run / "spec" / "values.csv").write_text(
+        "\n".join([lines[0], *(line for line in lines[1:] if line.split(",")[0] in thd_rows)]) + "\n")
+    return fit_run, thd_run
+
+
+@pytest.mark.parametrize("present, missing", [(("thd",), "thd_gain4"), (("thd_gain4",), "thd")])
+def test_run_without_a_transistor_figure_fails_before_simulating(tmp_path, monkeypatch, present, missing):
+    monkeypatch.chdir(ROOT)
+    fit_run, thd_run = finished_runs(tmp_path, present)
+    with pytest.raises(RecordError, match=f"the thd run has no {missing} figure at ss_hot"):
+        model_records.main(["--work", str(tmp_path / "work"), "--doc", str(tmp_path / "records.rst"),
+                            "--plots", str(tmp_path / "plots"), "--fit-run", str(fit_run), "--thd-run", str(thd_run),
+                            "--corners", "ss_hot"])
     assert not (tmp_path / "records.rst").exists()
     assert not (tmp_path / "work" / "runs").exists()
