@@ -618,13 +618,13 @@ def plots(corners, points, long, limits, folder, fit_run):
         axes.set_ylabel("THD (dBc)")
         axes.set_title(f"{title}\n{subtitle}", fontsize=9)
         axes.grid(True, which="both", alpha=0.3)
-        axes.legend(handles=handles, fontsize=7, ncol=3)
+        axes.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1))
         axes.figure.tight_layout()
         axes.figure.savefig(folder / path, dpi=90)
         plt.close(axes.figure)
 
     # THD against frequency and amplitude
-    figure, axes = plt.subplots(figsize=(6, 3.8))
+    figure, axes = plt.subplots(figsize=(7, 3.8))
     for gain in GAINS:
         for name in names:
             axes.semilogx([f / 1e3 for f in FREQUENCIES_HZ],
@@ -634,7 +634,7 @@ def plots(corners, points, long, limits, folder, fit_run):
     axes.set_xlabel("Frequency (kHz)")
     finish(axes, "THD at 1 Vpp against frequency", "model_thd_frequency.png")
 
-    figure, axes = plt.subplots(figsize=(6, 3.8))
+    figure, axes = plt.subplots(figsize=(7, 3.8))
     for gain in GAINS:
         for name in names:
             axes.plot(AMPLITUDES_VPP, [by_key[(name, gain, TONE_HZ, vpp)].thd_dbc for vpp in AMPLITUDES_VPP],
