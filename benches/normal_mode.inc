@@ -17,7 +17,7 @@ rclk clk_s cmp_clk 100
 vclk clk_s 0 0
 
 * gain setting, 0 for a gain of 2 and 1 for a gain of 4
-* A row sets the parameter with its own value, which ngspice takes ahead of this default.
+* A row that asks for a gain has signoff write its own value over this default.
 .param gain=0
 rgen gen_s gen 100
 vgen gen_s 0 {gain*vdd}
