@@ -134,12 +134,21 @@ the output common mode stays between -3 and +14 mV of VCMO from ss, 1.08 V to ff
 THD at ss, 85 C set by the second-stage driver
 ----------------------------------------------
 Centring the output common mode took 3 dB off the THD at ss, 85 C, because the error had been
-lifting the negative peak. At 1.08 V the output swings down to 0.29 V, which is below the
-driver's saturation voltage at 85 C, and the third harmonic comes from the driver's output
-conductance there. More loop gain (a smaller Cc or a longer input pair) moved it by under 1 dB. A
-wider driver lowers its saturation voltage but also D1P, which takes the load cascodes out of
-saturation at ff, 85 C. The driver is W/L 50, which leaves -74.0 dBc at ss_hot against the -70 dBc
-limit and misses the -76 dBc stretch there.
+lifting the negative peak. At 1.08 V the output swings down to 0.29 V. The first driver (60/1.2 um)
+had a Vdsat of 0.285 V at ss, 85 C, and the third harmonic came from its output conductance at that
+trough. More loop gain moved it by under 1 dB, and a wider driver of that length lowered D1P until
+the load cascodes left saturation at ff, 85 C. On the extracted core it read -73.3 dBc at ss_hot at
+a gain of 2 and -68.4 dBc at a gain of 4 (trial network with 40 units of Rf and Cf of 17 x 17 um).
+
+The driver is now 31/0.25 um in 8 fingers of 3.875 um. The short, narrow channel raises its
+threshold from 0.22 V to 0.34 V at tt, which holds D1P at 0.43 V at ff_hot, while its Vdsat at
+ss_hot falls to 0.21 V. The finger width counts as much as W/L: at 28/0.25 um, 4 fingers of 7 um
+read -72.3 dBc at a gain of 4 and 8 fingers of 3.5 um read -70.2 dBc. Wider drivers gave less
+distortion but less headroom (32 um in 8 fingers -73.5 dBc with the cascodes at 53.8 mV at ff_hot,
+36/0.25 um in 8 fingers -75.7 dBc at 38.6 mV). Those trials were schematic runs. On the extracted
+core the THD at ss_hot is now -78.3 dBc at a gain of 2, which meets the stretch, and -72.9 dBc at
+a gain of 4. The headroom at ff_hot stays 53.9 mV, set by the load reference, and the open-loop
+gain at ss_hot falls from 63.8 to 61.5 dB through the short driver's output conductance.
 
 Start-up judged against its own end
 -----------------------------------
@@ -289,3 +298,22 @@ long, low-threshold pair leaked 1.3 to 3.5 uA a comparator through its loads at 
 at ff, 1.08 V, 85 C, passives wcs, and at tt, 1.08 V, 85 C), against the bench's limit of 1 uA.
 Left floating, the common source rises until the pair cuts itself off, and the same crossings
 drew 9 to 55 nA. The hold device is gone.
+
+Model's open-loop fit missed at ss, -40 C with the short driver
+---------------------------------------------------------------
+With a short driver (28/0.25 um in 4 fingers in that trial) and the old 2.1 kohm nulling resistor,
+the model bench stopped at ss_cold on the extracted core because its open-loop fit left an rms
+error of 0.034 against 0.03. The driver's larger gm had moved the resistor's zero down to 54 to 82
+MHz in the left half-plane, the open-loop gain levelled off until 420 to 740 MHz, and the fit,
+which runs to 1.5 times that frequency, met poles that its one pole pair and two zeros cannot
+follow. Rz is now 1.3 kohm (2 x 10 um), which puts the zero at 90 to 160 MHz with the final
+driver. The fit leaves at most 0.012 (ss_cold), and the differential margin is at least 78.3 deg
+and the common-mode margin at least 58.9 deg on the extracted core.
+
+Shorted nulling resistor no longer fails the differential margin
+----------------------------------------------------------------
+The planted fault that lands the Miller capacitors on the outputs was caught at 59.2 deg at
+ff_hot with the long driver. The short driver has about a tenth of the old gate area on D1P and
+D1N, so the output stage's second pole moves far up, and without Rz the differential margin on
+the extracted core still reads 65.9 deg at ff_cold, its lowest, against 60 deg. The common-mode
+margin falls to 52.2 deg at ff_hot and also passes. The fault stays in as a missed case.

@@ -116,11 +116,11 @@ proc current_source {} {
     rect m3 0.0 2.5 3.0 22.0
 }
 
-# Mdrv: 8 fingers, 7.5 um by 1.2 um, gate bar on top towards D1
+# Mdrv: 8 fingers, 3.875 um by 0.25 um, gate bar on top towards D1
 proc driver {} {
     ring psubdiff 33.4 44.0 48.94 54.5 0.8
-    fingers n 34.7 45.3 8 1.2 7.5 top 44.8 46.0 52.1
-    rect m2 36.1 45.9 46.3 52.2
+    fingers n 38.5 48.925 8 0.25 3.875 top 44.8 49.6 52.1
+    rect m2 38.9 45.9 44.0 52.2
     rect m2 41.0 18.38 44.0 46.0
 
     # gate bar, widened for vias at both ends
@@ -145,15 +145,15 @@ proc compensation {capacitor resistor} {
     rect m6 27.5 48.5 32.9 54.1
 
     # zp: resistor top to the bottom plate
-    rect m2 34.87 42.0 36.73 42.5
-    stack 2 5 34.87 41.9 36.73 42.6
-    rect m5 30.0 41.9 36.73 42.6
+    rect m2 34.87 39.0 36.73 39.5
+    stack 2 5 34.87 38.9 36.73 39.6
+    rect m5 30.0 38.9 36.73 39.6
 
     # OUT: resistor bottom to the driver drain
-    rect m2 34.87 25.5 44.0 26.0
+    rect m2 34.87 28.5 44.0 29.0
 
     # resistor ring to the driver ring
-    rect m1 34.16 42.91 37.44 44.2
+    rect m1 34.16 39.91 37.44 44.2
 }
 
 proc half {capacitor resistor} {
@@ -189,7 +189,7 @@ proc build {} {
     set capacitor [magic::gencell_makecell sg13g2::cap_cmim \
         {*}[sg13g2::cap_cmim_check [dict merge [sg13g2::cap_cmim_defaults] {w 26 l 26}]]]
     set resistor [magic::gencell_makecell sg13g2::rppd \
-        {*}[sg13g2::rppd_check [dict merge [sg13g2::rppd_defaults] {w 2 l 16 bar 0}]]]
+        {*}[sg13g2::rppd_check [dict merge [sg13g2::rppd_defaults] {w 2 l 10 bar 0}]]]
     load $cell
 
     foreach side {0 1} {

@@ -26,32 +26,32 @@ C {lab_pin.sym} 720 -70 0 1 {name=l7 lab=OUTN}
 C {lab_pin.sym} 720 -100 0 1 {name=l8 lab=VDD}
 
 T {drivers} 300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mdrvp l=1.2u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mdrvp l=0.25u w=31u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l9 lab=OUTP}
 C {lab_pin.sym} 280 100 0 0 {name=l10 lab=D1P}
 C {lab_pin.sym} 320 130 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrvn l=1.2u w=60u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=Mdrvn l=0.25u w=31u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l13 lab=OUTN}
 C {lab_pin.sym} 680 100 0 0 {name=l14 lab=D1N}
 C {lab_pin.sym} 720 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 720 100 0 1 {name=l16 lab=VSS}
-T {W/L 50 sets Vgs, so D1P and D1N sit between 0.43 V (ff) and 0.53 V (ss) and the cascode loads keep their headroom. A wider driver lowers its Vdsat at the 0.29 V output peak and the THD at ss, 85 C, but takes the load cascodes out of saturation at ff, 85 C} 300 150 0 0 0.2 0.2 {}
+T {W/L 124 at L = 0.25 um, in fingers of 3.9 um. The short, narrow channel raises the threshold (0.34 V at tt against 0.22 V at 1.2 um), which holds D1P and D1N between 0.43 V (ff, 85 C) and 0.58 V (ss, -40 C) for the load cascodes, while Vdsat falls to 0.21 V at ss, 85 C, under the 0.29 V output trough. Wider fingers or a wider driver cost the cascodes their headroom at ff, 85 C, and its output conductance costs about 2 dB of open-loop gain} 300 150 0 0 0.2 0.2 {}
 
 T {Miller compensation} 400 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rzp w=2e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=Rzp w=2e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l17 lab=OUTP}
 C {lab_pin.sym} 400 30 0 0 {name=l18 lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=Ccp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l19 lab=D1P}
 C {lab_pin.sym} 500 30 0 0 {name=l20 lab=zp}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rzn w=2e-6 l=16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rzn w=2e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l21 lab=OUTN}
 C {lab_pin.sym} 800 30 0 0 {name=l22 lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=Ccn model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l23 lab=D1N}
 C {lab_pin.sym} 900 30 0 0 {name=l24 lab=zn}
-T {Cc 1.0 pF and Rz 2.1 kohm. Cc is sized for the common-mode loop, which it also compensates} 400 60 0 0 0.2 0.2 {}
+T {Cc 1.0 pF and Rz 1.3 kohm. Cc is sized for the common-mode loop, which it also compensates. With the driver at 4.8 to 6.4 mS, Rz puts the zero in the left half-plane at 90 to 160 MHz. At 2.1 kohm it sat at 55 to 80 MHz, and the open-loop gain then levels off too far up for the model to follow at ss, -40 C} 400 60 0 0 0.2 0.2 {}
 T {The bottom plate sits on the Rz side, away from the high-impedance first-stage node} 400 80 0 0 0.2 0.2 {}
 
 T {wire loads} 1100 -40 0 0 0.2 0.2 {}
