@@ -66,6 +66,11 @@ pre_layout=0 kept on the merged devices and the window off in normal mode, run o
 with ``signoff sim ... headroom ac thd startup system screen power_up --corner CROSSING``. The
 limits are those of the sign-off rows.
 
+These runs predate the second gain setting and the short second-stage driver (31/0.25 um, Rz
+1.3 kohm), and they have not been repeated on the core as it now stands. They describe the long
+driver (60/1.2 um, Rz 2.1 kohm) at a gain of 2. The short driver's own figures are at the five
+sign-off corners, at both gains, in the CI run that the README names.
+
 .. list-table::
    :header-rows: 1
 
@@ -168,8 +173,8 @@ limits are those of the sign-off rows.
 
 Every block works at every crossing and every row holds. The THD misses the -76 dBc stretch limit
 at ss_hot_bcs (-74.7 dBc), ff_hot_wcs (-75.2 dBc) and tt_hot_lv (-75.0 dBc), all hot at the low
-supply, for the same reason as at ss_hot (the driver at the 0.29 V output peak, see the design
-failures). The stretch row gates nothing. The common-mode phase margin now meets the aim of
+supply, for the same reason as at ss_hot (the long driver at the 0.29 V output peak, see the design
+failures, which the short driver has since repaired at the corners). The stretch row gates nothing. The common-mode phase margin now meets the aim of
 55 degrees of the corner work at every crossing (56.7 degrees at ff_hot_hv, 52.6 before).
 
 The comparator's unit bench (``benches/comparator_unit.sp``, schematic, bench current sources for

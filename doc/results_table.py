@@ -17,6 +17,8 @@ LOGIC_VIEWS = {"sequencer": "RTL", "flow": "netlist after the stock flow"}
 STATUS = re.compile(r"^(met|missed|not measured)(?: on the (?:schematic|layout))?( \(stretch\))?$")
 STATISTIC = re.compile(r"^(\w+), (sigma|mean|3sigma|sigma/mean) of (\d+) samples$")
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+# a row with at = {...} names its corner and its parameters, as in "ss_hot gain=1"
+SETTING = re.compile(r"^(\w+)((?: \w+=\S+)+)$")
 
 
 class ResultsError(Exception):
@@ -161,6 +163,8 @@ def read_values(path, rows, corners):
 
             if where in corners:
                 row.values.setdefault(where, []).append(value)
+            elif (match := SETTING.match(where)) and match[1] in corners:
+                row.values.setdefault(match[1], []).append(value)
             elif match := STATISTIC.match(where):
                 row.statistic[match[1]] = (match[2], int(match[3]), value)
             elif match := SAMPLE.match(where):

@@ -53,3 +53,11 @@ min = 3
 max = 6
 unit = "mV"
 about = "Screen trip in every sample"
+
+[[spec]]
+name = "thd_gain4"
+figure = "thd.thd_dbc"
+at = {gain = [1]}
+max = -70
+unit = "dBc"
+about = "THD with GAIN high"

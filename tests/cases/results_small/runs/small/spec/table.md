@@ -7,3 +7,4 @@
 | Model against transistors | at most 10 |  | % |  |  |  | not measured |
 | Failures of the logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Screen trip in every sample | at least 3, at most 6 | 4.9345 | mV | tt sample 1 | 3.9718 | 4.9345 | met on the schematic |
+| THD with GAIN high | at most -70 | -72.917 | dBc | ss_hot gain=1 | -85.61 | -72.917 | met on the schematic |
