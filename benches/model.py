@@ -239,6 +239,22 @@ class BenchError(RuntimeError):
     pass
 
 
+# printed for the agreement figures when the model cannot be fitted, so that their rows fail
+UNFITTED = 1000.0
+
+
+class Unfitted(Exception):
+    """The transistors ran but the model could not be fitted to them."""
+
+    def __init__(self, slew, error):
+        super().__init__(f"the model is not fitted: {error}")
+        self.slew = slew
+
+    def figures(self):
+        # The step's slew rate is read off the transistors without the fit, so it still stands.
+        return {"slew_v_per_us": self.slew / 1e6, "settling_error_pct": UNFITTED, "model_thd_error_db": UNFITTED}
+
+
 def header(levels):
     return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
                       f".include {os.environ['SIGNOFF_NETLIST']}",
@@ -348,19 +364,23 @@ def fit_transistors(folder, levels):
     sweep = wrdata.read(folder / "sweep.txt")
     profile = wrdata.read(folder / "profile.txt")
 
-    fit = model_fit.fit_all(
-        frequency=frequency, gain=gain, load=load, admittance=admittance, total=total,
-        closed_gain=wrdata.vector(closed, "gain"), closed_load=wrdata.vector(closed, "load"),
-        closed_admittance=wrdata.vector(closed, "input"),
-        slew_time=slew_time, slew_signal=slew_signal, slew_start=STEP_START,
-        sweep_outp=wrdata.vector(sweep, "v(outp)"), sweep_outn=wrdata.vector(sweep, "v(outn)"),
-        profile_input=wrdata.scale(profile), profile_outp=wrdata.vector(profile, "v(outp)"),
-        profile_outn=wrdata.vector(profile, "v(outn)"), profile_firstp=wrdata.vector(profile, "v(xota.d1p)"),
-        profile_firstn=wrdata.vector(profile, "v(xota.d1n)"),
-        node_frequency=wrdata.scale(node), node_gain=wrdata.vector(node, "node"),
-        vdd=float(os.environ["SIGNOFF_VDD"]),
-        input_difference=sump - sumn, output_difference=outp - outn, output_common=(outp + outn) / 2 - vcmo,
-        common_frequency=wrdata.scale(common), common_loop=wrdata.vector(common, "common"))
+    slew_rate = model_fit.slew_rate(slew_time, slew_signal, STEP_START)
+    try:
+        fit = model_fit.fit_all(
+            frequency=frequency, gain=gain, load=load, admittance=admittance, total=total,
+            closed_gain=wrdata.vector(closed, "gain"), closed_load=wrdata.vector(closed, "load"),
+            closed_admittance=wrdata.vector(closed, "input"),
+            slew_time=slew_time, slew_signal=slew_signal, slew_start=STEP_START,
+            sweep_outp=wrdata.vector(sweep, "v(outp)"), sweep_outn=wrdata.vector(sweep, "v(outn)"),
+            profile_input=wrdata.scale(profile), profile_outp=wrdata.vector(profile, "v(outp)"),
+            profile_outn=wrdata.vector(profile, "v(outn)"), profile_firstp=wrdata.vector(profile, "v(xota.d1p)"),
+            profile_firstn=wrdata.vector(profile, "v(xota.d1n)"),
+            node_frequency=wrdata.scale(node), node_gain=wrdata.vector(node, "node"),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            input_difference=sump - sumn, output_difference=outp - outn, output_common=(outp + outn) / 2 - vcmo,
+            common_frequency=wrdata.scale(common), common_loop=wrdata.vector(common, "common"))
+    except model_fit.FitError as error:
+        raise Unfitted(slew_rate, error) from None
     return fit, measure_step(data)
 
 
@@ -371,7 +391,13 @@ def main():
     if "lomda_ota" not in netlist.subcircuits("\n".join([text, *levels])):
         raise BenchError("the netlist has no lomda_ota")
 
-    fit, transistors = fit_transistors(folder, levels)
+    try:
+        fit, transistors = fit_transistors(folder, levels)
+    except Unfitted as unfitted:
+        for name, value in unfitted.figures().items():
+            print(f"{name} = {value:.5g}")
+        print(f"model: {unfitted}", file=sys.stderr)
+        return
     (folder / "fit.json").write_text(json.dumps(fit, indent=2) + "\n")
 
     amplifier = MODEL.format(inp="sump_a", inn="sumn_a", outp="outp_a", outn="outn_a", parameters=model_parameters(fit))

@@ -77,3 +77,12 @@ def test_load_is_the_product_normal_mode_load(bench):
     used = re.search(r"^xwindow (.*) lomda_window$", bench.LOAD, re.M)[1].split()
     assert len(used) == len(pins)
     assert dict(zip(pins, used))["test_en"] == "ten" and dict(zip(pins, used))["cmp_clk"] == "cmp_clk"
+
+
+def test_an_unfitted_model_fails_its_agreement_rows_and_keeps_the_slew(bench):
+    figures = bench.Unfitted(62.5e6, "the gain profile fit leaves an rms error of 0.0515").figures()
+    assert figures["slew_v_per_us"] == pytest.approx(62.5)
+    limits = {row["name"]: row for path in ("signoff/lomda.toml", "signoff/lomda.limits.toml")
+              for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])}
+    assert figures["settling_error_pct"] > limits["model_settling"]["max"]
+    assert figures["model_thd_error_db"] > limits["model_thd_error"]["max"]
