@@ -6,7 +6,9 @@ They worked concrete cases through it by hand and reported only faults they coul
 reading of the plan added case C1, and a review of the first whole circuit, read as landed and run
 on its own benches at the corners and at crossings, added cases F1 to F3. A review of the drawn
 core, the model and the flow, run on its own CI, added cases G1 to G4, and a review of the plan
-for the second gain setting and the window off in normal mode added H1 and H2. The table keeps each
+for the second gain setting and the window off in normal mode added H1 and H2. A review of the
+window off and the model's linearity, which ran the project's CI on a clean clone, added J1. The
+table keeps each
 case, how serious it was, what changed in the design and which run covers it. Figures are from the
 CI run of ``signoff run`` with the core extracted, unless a row names another run.
 
@@ -169,10 +171,15 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
        capacitance that shrinks at a gain of 4 would take the common-mode margin at ff_hot to
        about 43 degrees.
      - serious
-     - Not built yet. The remedy may not touch the common-mode loop, and the plan tries a shorter,
-       wider second-stage driver first.
-     - open: programmable_gain stands in ``signoff/pending`` until the second gain setting is built
-       with its rows at a gain of 4
+     - Cc is unchanged. The second-stage driver is now 31/0.25 um in 8 fingers instead of
+       60/1.2 um, so its higher threshold keeps D1P and D1N up for the load cascodes while its
+       saturation voltage at ss, 85 C (0.21 V) stays under the 0.29 V output trough. Rz fell from
+       2.1 to 1.3 kohm to keep the zero, which the driver's larger gm moves into the left
+       half-plane, clear of the crossover. The attempts are in ``doc/failures.rst``.
+     - rows thd_gain4, phase_margin_dm_gain4 and phase_margin_cm_gain4 at every corner, in the CI
+       run named in the README: THD at a gain of 4 of -72.9 dBc at ss_hot (-85.2 at tt), and a
+       common-mode margin of 58.7 degrees at ff_hot at a gain of 4 against 58.8 at 2. The gain-2
+       THD at ss_hot is -78.2 dBc, which meets the stretch limit.
    * - H2
      - The window off in normal mode, read literally. Gates clamped while the 2.7 kohm threshold
        and matching resistors stay on the outputs load each output with 1.35 kohm and cost about
@@ -209,3 +216,18 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
      - ``tests/test_screen.py`` checks the generated lines and runs them in ngspice on two devices
        with drawn thresholds of +2 and -3 mV. Row screen_trip_mismatch in the CI run of 4a2e6a5: trips from 3.91 to 5.05 mV in the 20
        samples at tt, whose own offsets now spread with a sigma of 0.57 mV.
+   * - J1
+     - The README's set-up failed on a fresh Debian 13 machine. Its python3 is the system's 3.13,
+       which refuses a pip install into itself (externally managed environment, PEP 668), so
+       ``make setup`` stopped before anything was built when only the system's directories were
+       on PATH and HOME was empty.
+     - serious
+     - ``make setup`` installs python3-venv with apt, makes a virtual environment in
+       ``build/venv`` from the system's ``python3`` and installs ``requirements.txt`` and
+       ``doc/requirements.txt`` into it. The build, every bench command and post that signoff
+       runs, the rules script and the tests use ``build/venv/bin/python``.
+     - ``.ci/run`` on a clean clone with PATH set to
+       ``/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin``, an empty HOME and
+       CI=true, in the CI run named in the README: the set-up made the environment from
+       /usr/bin/python3 (3.13) and the run went on through the build, the tests and both
+       sign-off configurations.

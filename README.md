@@ -98,56 +98,67 @@ capacitance out because the wiring is extracted), and fingers that disagree on o
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME,
-20.0 minutes on 8 cores, with `make plots` running beside it) of commit 4a2e6a5. The View column names what was simulated. "Extracted"
-is the op-amp core as its extracted layout, with the window comparators, the feedback network and
-the sequencer's output buffers as schematics, which signoff's own table calls schematic. "Model"
-rows come from the model bench, whose Verilog-A model is fitted at each corner to the extracted
-core under the normal-mode load. Each corner is named by its process, supply and temperature: tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs), ff_cold
-(1.32 V, -40 C, passives bcs) and ff_hot (1.08 V, 85 C, passives bcs). `doc/results.rst`, written
-from the same run by `make results`, has every row with more digits.
+The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME and
+only the system's directories on PATH, RUNTIME on 8 cores, with `make plots` running beside it)
+of commit COMMIT. The View column names what was simulated. "Extracted" is the op-amp core as its
+extracted layout, with the window comparators, the feedback network and the sequencer's output
+buffers as schematics, which signoff's own table calls schematic. "Model" rows come from the model
+bench, whose Verilog-A model is fitted at each corner to the extracted core under the normal-mode
+load. Each corner is named by its process, supply and temperature: tt (1.2 V, 27 C), ss_hot
+(1.08 V, 85 C, passives wcs), ss_cold (1.08 V, -40 C, passives wcs), ff_cold (1.32 V, -40 C,
+passives bcs) and ff_hot (1.08 V, 85 C, passives bcs). Rows marked "gain 4" run with GAIN high,
+which every deck takes from its gain parameter. `doc/results.rst`, written from the same run by
+`make results`, has every row with more digits.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|---|
-| Open-loop gain, full load (dB) | at least 60 | 67.6 | 63.8 | 67.5 | 70.1 | 64.1 | extracted | met |
-| Gain-bandwidth, full load (MHz) | at least 50 | 197 | 151 | 256 | 267 | 143 | extracted | met |
-| Gain-bandwidth, core alone (MHz) | at least 50 | 197 | 151 | 256 | 267 | 143 | extracted, core alone | met |
-| THD, 1 Vpp at 250 kHz (dBc) | at most -70 | -89.0 | -73.3 | -83.4 | -95.9 | -76.6 | extracted | met |
-| THD, stretch (dBc) | at most -76 | -89.0 | -73.3 | -83.4 | -95.9 | -76.6 | extracted | missed at ss_hot |
-| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.70 | | | | | extracted | met, stretch met |
+| Open-loop gain, full load (dB) | at least 60 | 65.1 | 61.5 | 64.0 | 67.5 | 62.7 | extracted | met |
+| Gain-bandwidth, full load (MHz) | at least 50 | 363 | 167 | 548 | 566 | 158 | extracted | met |
+| Gain-bandwidth, core alone (MHz) | at least 50 | 362 | 165 | 547 | 565 | 157 | extracted, core alone | met |
+| THD, 1 Vpp at 250 kHz (dBc) | at most -70 (stretch -76) | -88.8 | -78.2 | -82.3 | -95.7 | -80.9 | extracted | met, stretch met |
+| THD, 1 Vpp at 250 kHz, gain 4 (dBc, own row) | at most -70 | -85.2 | -72.9 | -81.5 | -92.3 | -76.6 | extracted | met |
+| Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.67 | | | | | extracted | met, stretch met |
 | Screen trip, both signs (mV) | 3 to 6 | 4.43 | 4.90 | 4.80 | 3.96 | 4.10 | extracted | met |
-| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.91 to 5.05 | | | | | extracted | met |
+| Screen trip, 20 mismatch samples (mV, own row) | 3 to 6 | 3.89 to 5.02 | | | | | extracted | met |
+| Screen with GAIN high, 3.5 mV passes and 6 mV fails, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Screen after power-up, missed expectations (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | Supply current, larger of normal and test mode (mA) | at most 2.1 | 1.59 | | | | | extracted | met |
-| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9972 | | | | | extracted | met |
-| Missed expectations, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| Differential phase margin (deg) | at least 60 | 81.0 | 83.8 | 89.1 | 78.1 | 73.7 | extracted | met |
-| Common-mode phase margin (deg) | at least 50 | 69.3 | 69.8 | 75.4 | 68.2 | 58.2 | extracted | met |
+| Closed-loop gain, whole circuit (V/V) | 1.98 to 2.02 | 1.9965 | | | | | extracted | met |
+| Closed-loop gain, whole circuit, gain 4 (V/V, own row) | 3.96 to 4.04 | 3.9865 | | | | | extracted | met |
+| Missed expectations, whole circuit, gain 2 and gain 4 (gain 4 own row) | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | extracted | met |
+| Differential phase margin, gain 2 and gain 4 (deg, gain 4 own row) | at least 60 | 82.6, 84.2 | 85.6, 88.0 | 87.9, 88.9 | 79.1, 79.9 | 77.7, 79.5 | extracted | met |
+| Common-mode phase margin, gain 2 and gain 4 (deg, gain 4 own row) | at least 50 | 69.0, 69.0 | 69.6, 69.8 | 73.6, 73.7 | 67.7, 67.5 | 58.8, 58.7 | extracted | met |
+| GAIN change, 1 % settling, up and down (us, own row) | at most 1 | 0.076, 0.051 | 0.099, 0.051 | 0.091, 0.052 | 0.056, 0.047 | 0.062, 0.049 | extracted | met |
+| GAIN change, least distance of an output from a rail (mV, own row) | at least 100 | 320 | 258 | 252 | 382 | 273 | extracted | met |
 | Start-up (us) | at most 5 | 0.63 | 0.65 | 0.67 | 0.69 | 0.52 | extracted | met |
-| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 69.1 | 68.2 | 60.4 | 70.5 | 53.9 | extracted | met |
-| Model against transistors, 1 % settling time (%) | at most 10 | 0.06 | 0.07 | 0.13 | 0.03 | 0.04 | model | met |
-| Model's first-stage slew rate (V/us, own row) | at least 45 | 74.5 | 62.5 | 67.4 | 86.1 | 77.4 | model | met |
-| Model against transistors, THD at 1 Vpp and 250 kHz (dB, own row) | at most 3 | 1.3 | 0.4 | 0.8 | 0.3 | 0.1 | model | met |
+| Headroom, least VDS - Vdsat (mV, own row) | at least 50 | 70.1 | 68.6 | 61.1 | 71.9 | 53.9 | extracted | met |
+| Model against transistors, 1 % settling time (%) | at most 10 | 0.03 | 0.04 | 0.01 | 0.06 | 0.11 | model | met |
+| Model's first-stage slew rate (V/us, own row) | at least 45 | 76.1 | 63.9 | 68.2 | 89.2 | 81.5 | model | met |
+| Model against transistors, THD at 1 Vpp and 250 kHz (dB, own row) | at most 3 | 0.1 | 1.0 | 0.0 | 0.2 | 1.0 | model | met |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | | | | RTL | met |
 | Sequencer flow, routing, DRC and antenna violations | 0 | 0 | | | | | routed block | met |
-| Sequencer flow, worst setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 3.77, 0.117 | | | | | routed block | met |
+| Sequencer flow, worst setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 3.69, 0.124 | | | | | routed block | met |
 | Sequencer bench on the synthesised and final netlists (own rows) | 0 | 0, 0 | | | | | gate level | met |
 | lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
 
 The supply row takes the larger of the two modes. At tt normal mode draws 1.502 mA and test mode
-1.589 mA, because the window is off outside test mode. The window off also takes its load off the
-outputs, which raised the gain-bandwidth at tt from 168 MHz (ac bench at 47fec07, before the
-window was switched off, outside CI) to 197 MHz. With Magic's pre_layout=0 kept on the merged
-devices and the window off, the common-mode phase margin at ff_hot is 58.2 degrees, against
-53.6 degrees in the CI run of cf2e547.
+1.589 mA, because the window is off outside test mode. With GAIN high the IP draws SUPPLY_GAIN4 in
+normal mode at tt (supply bench in `make plots`).
 
-The verdict of that run is SIGNOFF PASS for both `signoff/lomda.toml` and
-`signoff/lomda_ota.toml`. The five planted faults were all caught: a shorted nulling resistor
-(phase margin, 59.2 degrees at ff_hot), missing sense bypass capacitors (common-mode phase margin)
-and a first-stage tail drawn with 8 of its 18 fingers (the model's slew rate, 28 V/us at ss_hot)
-in the circuit, a floating output-stage bias in the layout (LVS), and a majority of two in the
-sequencer. The pending list names the THD stretch row, which gates nothing, and the programmable
-gain setting that the specification leaves for later. The crossings outside the sign-off corners
-are recorded in `doc/crossings.rst`, the model's long THD records in `doc/model_records.rst` and a
-dense sweep of the screen in `doc/screen_sweep.rst`.
+The short second-stage driver (31/0.25 um, against 60/1.2 um before) took the THD at ss_hot from
+-73.3 to -78.2 dBc at a gain of 2 and from -68.4 to -72.9 dBc at a gain of 4, and it costs about
+2 dB of open-loop gain. The ac bench's open-loop gain is the specification's row at a gain of 2.
+With GAIN high the summing nodes sit lower and the same bench reads 59.3 dB at ss_hot (ac bench at
+87ad6dd, outside CI), which no row holds.
+
+The verdict of that run is VERDICT_LOMDA for `signoff/lomda.toml` and SIGNOFF PASS for
+`signoff/lomda_ota.toml`. Of the six planted faults five were caught: missing sense bypass
+capacitors (common-mode phase margin), a first-stage tail drawn with 8 of its 18 fingers (the
+model's slew rate), the forcing of a gain of 2 in test mode left out of the sequencer (the screen
+with GAIN high), a floating output-stage bias in the layout (LVS), and a majority of two in the
+sequencer. The shorted nulling resistor is no longer caught. The short driver leaves so little
+gate capacitance on the first-stage nodes that the loop keeps 65.9 degrees of differential margin
+without Rz, so no row sees it, and it stands in the pending list as a listed miss. The crossings
+outside the sign-off corners in `doc/crossings.rst` and the screen sweep in `doc/screen_sweep.rst`
+are records of the earlier driver at a gain of 2, and `doc/model_records.rst` holds the model's
+long THD records at both gains.
