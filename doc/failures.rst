@@ -334,3 +334,14 @@ ff_hot with the long driver. The short driver has about a tenth of the old gate 
 D1N, so the output stage's second pole moves far up, and without Rz the differential margin on
 the extracted core still reads 65.9 deg at ff_cold, its lowest, against 60 deg. The common-mode
 margin falls to 52.2 deg at ff_hot and also passes. The fault stays in as a missed case.
+
+Tail fault voiding the model bench at ss, 85 C
+----------------------------------------------
+With the short driver, the planted fault that draws the first-stage tail with 8 of its 18 fingers
+was no longer caught. At ss_hot the model bench stopped, because the gain-profile fit left an rms
+error of 0.0515 against its 0.05, and a run that stops gives no value, so the slew row read as an
+error there instead of a miss, and signoff counts no catch from an error. The slew rate is read off
+the transistors' large step and needs no fit. The bench now prints it in any case, and a model that
+cannot be fitted prints 1000 for the settling and THD agreement, which fails both rows. With the
+fault the bench reads 29.5 V/us at ss_hot (``signoff sim ... model --corner ss_hot`` on a patched
+copy), under the 45 V/us of the row.
