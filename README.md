@@ -77,8 +77,8 @@ run includes the model bench at every corner and the sequencer's stock OpenROAD 
 Records too long for CI are make targets, and each writes its results into `doc/`:
 
 ```
-make plots           # every plot of the datasheet from runs, model records included (about 30 minutes)
-make model-records   # THD against frequency and amplitude on the model, doc/model_records.rst
+make plots           # every plot of the datasheet from runs, model records included (about 45 minutes)
+make model-records   # THD against frequency and amplitude on the model at both gains, doc/model_records.rst
 make screen-sweep    # the screen at every 0.25 mV of offset at tt, doc/screen_sweep.rst
 make results RESULTS_RUN="..."   # doc/results.rst from the last whole signoff run
 ```
@@ -99,8 +99,8 @@ capacitance out because the wiring is extracted), and fingers that disagree on o
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` on a clean clone with an empty HOME and
-only the system's directories on PATH, RUNTIME on 8 cores, with `make plots` running beside it)
-of commit COMMIT. The View column names what was simulated. "Extracted" is the op-amp core as its
+only the system's directories on PATH, 26.5 minutes on 8 cores, with `make plots` running beside it)
+of commit d7495fb. The View column names what was simulated. "Extracted" is the op-amp core as its
 extracted layout, with the window comparators, the feedback network and the sequencer's output
 buffers as schematics, which signoff's own table calls schematic. "Model" rows come from the model
 bench, whose Verilog-A model is fitted at each corner to the extracted core under the normal-mode
@@ -151,8 +151,9 @@ The short second-stage driver (31/0.25 um, against 60/1.2 um before) took the TH
 With GAIN high the summing nodes sit lower and the same bench reads 59.3 dB at ss_hot (ac bench at
 87ad6dd, outside CI), which no row holds.
 
-The verdict of that run is VERDICT_LOMDA for `signoff/lomda.toml` and SIGNOFF PASS for
-`signoff/lomda_ota.toml`. Of the six planted faults five were caught: missing sense bypass
+The verdict of that run is SIGNOFF OPEN for `signoff/lomda.toml`, because the one item that failed
+stands in `signoff/pending`, and SIGNOFF PASS for `signoff/lomda_ota.toml`. Every row of both
+configurations was met (33 of 33 on the whole circuit). Of the six planted faults five were caught: missing sense bypass
 capacitors (common-mode phase margin), a first-stage tail drawn with 8 of its 18 fingers (the
 model's slew rate), the forcing of a gain of 2 in test mode left out of the sequencer (the screen
 with GAIN high), a floating output-stage bias in the layout (LVS), and a majority of two in the
