@@ -142,8 +142,8 @@ which every deck takes from its gain parameter. `doc/results.rst`, written from 
 | lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
 
 The supply row takes the larger of the two modes. At tt normal mode draws 1.502 mA and test mode
-1.589 mA, because the window is off outside test mode. With GAIN high the IP draws SUPPLY_GAIN4 in
-normal mode at tt (supply bench in `make plots`).
+1.589 mA, because the window is off outside test mode. With GAIN high the IP draws 1.503 mA in
+normal mode at tt (supply bench in `make plots` at e0a6bc6).
 
 The short second-stage driver (31/0.25 um, against 60/1.2 um before) took the THD at ss_hot from
 -73.3 to -78.2 dBc at a gain of 2 and from -68.4 to -72.9 dBc at a gain of 4, and it costs about
