@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lomda import netlist  # noqa: E402
+from lomda import netlist, post  # noqa: E402
 
 ROOT = Path.cwd()
 STEPS = 8
@@ -63,14 +63,6 @@ def shift_lines(devices, offset_mv):
     return lines
 
 
-def gain_level():
-    """The GAIN pin's level from the row's parameter, 0 (gain of 2) when the row sets none."""
-    level = float(os.environ.get("SIGNOFF_GAIN", "0"))
-    if level not in (0, 1):
-        raise ValueError(f"SIGNOFF_GAIN is {level}, not 0 or 1")
-    return int(level)
-
-
 def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=STOP, measures=MEASURES):
     vdd = os.environ["SIGNOFF_VDD"]
     # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
@@ -82,7 +74,7 @@ def deck(folder, devices, levels, offset_mv, supply=SUPPLY, reset=RESET, stop=ST
 .include {STDCELLS}
 {levels}
 .param vdd={vdd}
-.param gain={gain_level()}
+.param gain={post.gain_setting()}
 
 * supply, references and 1 kohm sources at the common mode
 {supply}
@@ -200,7 +192,7 @@ def check_at_gain_high(base, part):
 def main():
     base = Path(os.environ["SIGNOFF_DIR"])
     part = load_part()
-    if gain_level():
+    if post.gain_setting():
         check_at_gain_high(base, part)
         return
     with concurrent.futures.ThreadPoolExecutor(2) as pool:

@@ -46,6 +46,14 @@ def load(path):
     return wrdata.read(path)
 
 
+def gain_setting():
+    """The GAIN level that a row sets (SIGNOFF_GAIN), 0 for a gain of 2 when it sets none, or 1 for 4."""
+    level = float(os.environ.get("SIGNOFF_GAIN", "0"))
+    if level not in (0, 1):
+        raise ValueError(f"SIGNOFF_GAIN is {level}, not 0 or 1")
+    return int(level)
+
+
 def real(data, expression):
     values = evaluate(data, expression)
     if np.iscomplexobj(values):

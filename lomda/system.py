@@ -12,17 +12,9 @@ TONE_WINDOW = (4e-6, 12e-6)
 VERDICT_TIME = 14.95e-6
 
 
-def expected_gain():
-    """Closed-loop gain that the GAIN pin selects, from the row's parameter (2 when it sets none)."""
-    level = float(os.environ.get("SIGNOFF_GAIN", "0"))
-    if level not in (0, 1):
-        raise ValueError(f"SIGNOFF_GAIN is {level}, not 0 or 1")
-    return 4.0 if level else 2.0
-
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    target = expected_gain()
+    target = 4.0 if post.gain_setting() else 2.0
     data = post.load("system.txt")
     time = post.wrdata.scale(data)
     outp, outn = post.real(data, "v(outp)"), post.real(data, "v(outn)")

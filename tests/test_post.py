@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lomda.post import gain_setting
+
 ROOT = Path(__file__).resolve().parents[1]
 F0 = 250e3
 LINE = re.compile(r"^[a-z_]+ = -?[0-9.]+(e[-+][0-9]+)?$")
@@ -128,3 +130,10 @@ def test_failures_exit_non_zero(tone_file, tmp_path):
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     assert failed(post("thd", empty, "--vector", "v(outp)", *thd))
+
+
+@pytest.mark.parametrize("level", ["0.5", "2"])
+def test_gain_level_other_than_zero_or_one_is_refused(monkeypatch, level):
+    monkeypatch.setenv("SIGNOFF_GAIN", level)
+    with pytest.raises(ValueError, match="SIGNOFF_GAIN"):
+        gain_setting()

@@ -142,10 +142,3 @@ def test_screen_left_at_gain_of_four_fails_the_passing_part(monkeypatch, tmp_pat
 
 def test_screen_that_never_fails_misses_both_failing_parts(monkeypatch, tmp_path, capsys):
     assert gain_high_errors(monkeypatch, tmp_path, capsys, 100.0) == 2
-
-
-@pytest.mark.parametrize("level", ["0.5", "2"])
-def test_gain_level_other_than_zero_or_one_is_refused(monkeypatch, level):
-    monkeypatch.setenv("SIGNOFF_GAIN", level)
-    with pytest.raises(ValueError, match="SIGNOFF_GAIN"):
-        screen.gain_level()
