@@ -7,10 +7,10 @@ reading of the plan added case C1, and a review of the first whole circuit, read
 on its own benches at the corners and at crossings, added cases F1 to F3. A review of the drawn
 core, the model and the flow, run on its own CI, added cases G1 to G4, and a review of the plan
 for the second gain setting and the window off in normal mode added H1 and H2. A review of the
-window off and the model's linearity, which ran the project's CI on a clean clone, added J1. The
-table keeps each
-case, how serious it was, what changed in the design and which run covers it. Figures are from the
-CI run of ``signoff run`` with the core extracted, unless a row names another run.
+window off and the model's linearity, which ran the project's CI on a clean clone, added J1.
+A reading of the documents added L1. The table keeps each case, how serious it was, what changed
+in the design and which run covers it. Figures are from the CI run of ``signoff run`` with the
+core extracted, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +231,9 @@ CI run of ``signoff run`` with the core extracted, unless a row names another ru
        CI=true, in the CI run named in the README: the set-up made the environment from
        /usr/bin/python3 (3.13) and the run went on through the build, the tests and both
        sign-off configurations.
+   * - L1
+     - VCMO given only as VDD/2, though its source impedance is inside the common-mode loop; the
+       open loop's 0 dB crossing called gain-bandwidth.
+     - moderate
+     - VCMO from 100 ohm or less; the crossing named the open loop's unity-gain frequency.
+     - documents alone

@@ -86,7 +86,8 @@ make results RESULTS_RUN="..."   # doc/results.rst from the last whole signoff r
 The project needs the sign-off command `signoff`, which is installed on the machine. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list. `signoff/lomda.toml` holds the whole circuit with the core extracted,
-`signoff/lomda_ota.toml` the drawn core alone (DRC in the kit's deck, LVS, and its gain-bandwidth).
+`signoff/lomda_ota.toml` the drawn core alone (DRC in the kit's deck, LVS, and its unity-gain
+frequency).
 
 The extraction that both configurations simulate is Magic's, run by `signoff extract`, with the
 parallel fingers of each device merged into one (`layout/merge_fingers.py`). Magic writes each of
@@ -113,8 +114,8 @@ which every deck takes from its gain parameter. `doc/results.rst`, written from 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|---|---|
 | Open-loop gain, full load (dB) | at least 60 | 65.1 | 61.5 | 64.0 | 67.5 | 62.7 | extracted | met |
-| Gain-bandwidth, full load (MHz) | at least 50 | 363 | 167 | 548 | 566 | 158 | extracted | met |
-| Gain-bandwidth, core alone (MHz) | at least 50 | 362 | 165 | 547 | 565 | 157 | extracted, core alone | met |
+| Unity-gain frequency of the open loop, full load (MHz) | at least 50 | 363 | 167 | 548 | 566 | 158 | extracted | met |
+| Unity-gain frequency of the open loop, core alone (MHz) | at least 50 | 362 | 165 | 547 | 565 | 157 | extracted, core alone | met |
 | THD, 1 Vpp at 250 kHz (dBc) | at most -70 (stretch -76) | -88.8 | -78.2 | -82.3 | -95.7 | -80.9 | extracted | met, stretch met |
 | THD, 1 Vpp at 250 kHz, gain 4 (dBc, own row) | at most -70 | -85.2 | -72.9 | -81.5 | -92.3 | -76.6 | extracted | met |
 | Offset sigma, 50 samples (mV) | at most 1.5 (stretch 1.0) | 0.67 | | | | | extracted | met, stretch met |
@@ -140,6 +141,11 @@ which every deck takes from its gain parameter. `doc/results.rst`, written from 
 | Sequencer flow, worst setup and hold slack, slow and fast, 5 % derate (ns) | at least 0 | 3.69, 0.124 | | | | | routed block | met |
 | Sequencer bench on the synthesised and final netlists (own rows) | 0 | 0, 0 | | | | | gate level | met |
 | lomda_ota DRC errors, LVS | 0, match | 0, match | | | | | layout | met |
+
+The unity-gain frequency of the open loop is the 0 dB crossing of the ac bench, with the loop
+opened at the summing nodes. Above the nulling resistor's zero the gain stays near 0 dB, so this
+crossing lies well above the gain-bandwidth product of the -20 dB/decade region, which sets the
+loop gain in band.
 
 The supply row takes the larger of the two modes. At tt normal mode draws 1.502 mA and test mode
 1.589 mA, because the window is off outside test mode. With GAIN high the IP draws 1.503 mA in
